@@ -1,0 +1,192 @@
+Design review
+=============
+
+The plan was read against the specification and worked through with hand
+calculation and small ngspice decks (a 16-device four-stage pump with ideal
+plate clocks, single driver chains and single devices, on both kits). No
+transistor-level simulation of the whole pump was part of it. Every figure
+below comes from those review decks or calculations, not from the project's
+own runs. Every fix is part of the design, and no requirement or limit was
+eased.
+
+The review did not check start-up at transistor level with real drivers, the
+clock generator, the bypass switches in simulation, N=2 and N=3, the fuse read
+path at the edges of intact and blown resistance, the Hdl21 fallback, or any
+figure on extracted netlists.
+
+So far the only covering parts that exist are those of the SKY130 doubler
+stage cell ``pump_stage`` (its DRC, its LVS with each MIM written as units
+with ``m``, and its extraction, all in ``signoff run`` in CI) and the timing
+of CI on two cores. Every other covering part is marked "not built yet" in the
+table.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A lower count set with the clock low and only ``vout`` discharged
+       leaves the taps charged, because a tap falls only through the well
+       diode of the stage above. After a 4 to 1 change ``out_1`` stays near
+       2.3 V and ``mb_1`` to ``mb_3`` see 2.3, 3.3 and 2.8 V from gate to
+       source, and a change of ``n`` with the clock running puts about 4.4 V
+       on ``mb_3``.
+     - Blocks the overstress check and is a real hazard in silicon.
+     - Discharge legs on ``vout`` and on every tap. ``dis`` stops every
+       stage clock. ``n`` is latched only while ``dis`` is high, and ``dis``
+       stays high until ``vout`` and every tap are within 0.4 V of VDD.
+     - Mode-change testbench with the overstress check (4 to 1, 1 to 4,
+       4 to 3, and ``n`` changed with ``dis`` low). Not built yet.
+   * - R2
+     - With the clock stopped at ff and 27 C, SKY130 ``pfet_01v8`` at
+       L 0.15 um leaks 0.73 nA/um, and eight plate drivers (4/12 um) draw
+       28.4 nA. SG13G2 drivers draw 23.6 nA at minimum length and 125 nA at
+       L 0.5 um, because the LV NMOS off current rises with length and gate
+       tunnelling adds 1.75 nA/um2. At ff and 125 C the SKY130 chains draw
+       about 1.8 uA, which costs about six points of efficiency.
+     - Blocks leakage_n4 and leakage_n1 on both kits and lowers
+       efficiency_n4 at ``ff_hot``.
+     - An idle budget of 5 nA per pump at ff and 27 C. Every SKY130 driver
+       and logic PMOS at L 0.25 um or more. On SG13G2, NMOS at minimum
+       length, the idle plate level chosen so that the widest NMOS are off,
+       longer PMOS and stacked off devices. Corner leakage is part of the
+       model's supply power. Closed together with R5.
+     - ``idle`` bench at every sign-off corner, and the model's leakage term
+       compared once with a single-device run. Not built yet.
+   * - R3
+     - A precharged bench that voids a run on drift never measures a planted
+       open in stage 2, because ``vout`` then falls by up to 10 mV per cycle
+       from 5.45 V. With only ``vout`` precharged, stage 4 sees 5.5 V at the
+       start, and an allowed drift of 1 mV per cycle lets a true 36.4 %
+       efficiency print as 40.0 %.
+     - Blocks fault catches, lets efficiency pass falsely and trips the
+       overstress check.
+     - Every internal node is precharged. The bench runs until the drift is
+       0.1 mV per cycle or 300 cycles have passed, and prints its figures and
+       the drift in both cases. Efficiency is taken over whole periods and
+       counts the change of energy stored in the load capacitor.
+     - ``n4`` and ``n1`` benches, fault entries, and a test of the
+       efficiency measure against a hand calculation with a known drift.
+       Not built yet.
+   * - R4
+     - An idle bench started from power-up measures the taps still charging
+       through the well diodes (10.6 nA at 100 us, 3.4 nA at 300 us and
+       1.0 nA at 1 ms in a review deck).
+     - Fails the leakage rows even at tt.
+     - Idle current is taken from a DC operating point with ``clk`` low.
+     - ``idle`` bench. Not built yet.
+   * - R5
+     - While both plates are low, both PMOS of every stage conduct from
+       ``out_k`` back into ``a_k`` and ``b_k``. With ideal drivers the SKY130
+       tt efficiency fell from 63.4 % with complementary plates to 39.3 %
+       with a 15 ns gap, and SG13G2 fell to 34.9 % with a 10 ns gap and
+       51.4 mV of ripple. A 10 ns logic gap left only 0.34 ns at the plates
+       with 10 to 15 ns edges, and the model's shoot-through term had the
+       wrong sense.
+     - Blocks efficiency_n4, ripple_n4 and nonoverlap_mc.
+     - The gap is specified at the plates as the smallest that keeps 1 ns
+       in every mismatch sample (about 1 to 3 ns at tt). Plate edges are
+       5 ns or less. The model's reverse charge grows with gap, edge time
+       and switch width.
+     - ``n4`` and ``phases`` benches, and the model's efficiency term
+       compared with ngspice at one gap and edge time. Not built yet.
+   * - R6
+     - A fault aimed at a row re-runs that row at every sign-off corner.
+       With five corners and the first run times, one kit with its faults
+       needed 121.7 CPU-min (60.8 min on two cores) before idle, fuse, DRC,
+       LVS and extraction, and SG13G2 runs take about 2.2 times as long.
+     - Blocks sign-off through a CI time-out.
+     - Three sign-off corners (tt, ``ss_cold``, ``ff_hot``), with the other
+       two in characterisation. Separate ``n4`` and ``n1`` benches. The
+       mismatch row on a short ``phases`` bench, with output and efficiency
+       under mismatch in characterisation. Layout faults with rows on SKY130
+       only. ``startup`` stops at the 90 % crossing. CI is counted in runs
+       per configuration and timed on two cores.
+     - CI log with its time on two cores. Started, because CI is timed on
+       two cores for the stage cell. The budget of runs per pump
+       configuration is not built yet.
+   * - R7
+     - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
+       stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one
+       review deck, and from 109 us to 157 us with low capacitance in
+       another. A rise correction fitted at tt would leave the search's
+       choice at about 257 us at ``ss_cold``.
+     - Blocks rise_time.
+     - A first cut of 14 pF per stage, the rise correction fitted per
+       corner, and every row held at the worst corner with a margin at least
+       as large as the model's measured miss. SG13G2 then needs about
+       37300 um2 of MIM, so its area row may stay unmet.
+     - ``startup`` bench at ``ss_cold``, and the model's rise time compared
+       with ngspice at each corner. Not built yet.
+   * - R8
+     - Magic's ``cap_mim_m3_1`` generator stops at 30 um a side, and a 6 pF
+       plate is therefore drawn as four units. Against a single 54.7 um device netgen
+       reports property errors (M 4 against 1, W and L off by 66.7 %),
+       while the same unit written with m=4 matches.
+     - Blocks LVS.
+     - A MIM is stored as a unit of at most 30 um a side and a count,
+       written as ``m`` and drawn as that many units.
+     - LVS of the stage cell and of the pump. For ``pump_stage`` on SKY130,
+       LVS with the MIM units written as ``m`` runs in ``signoff run`` in
+       CI. The pump's own LVS is not built yet.
+   * - R9
+     - A stage 3 capacitor at a quarter of its size lowers vout_n4 by only
+       about 0.34 V against 1.6 V of margin. The planned catch on the N=4
+       output row is therefore expected to miss.
+     - A specified fault catch is expected to miss.
+     - No change to the design. The entry stays, and its miss is listed with
+       this reasoning. The same fault is also entered against ``lvs`` and
+       ``rise_time``, which are expected to catch it.
+     - Fault entries. Not built yet.
+
+Second review
+-------------
+
+A second review of the plan found the two cases below by reading the plan and
+the specification. Neither case has been simulated, and the blocks they
+concern are not built. The rule that the design will keep is part of each
+block's description, and each case is listed as open in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 33 22
+
+   * - id
+     - case
+     - rule kept
+     - status
+   * - S1
+     - Start at N=4 and set ``n`` to 00 while ``dis`` is low. The rising
+       edge of ``dis`` opens the count latch and sets ``byp[3:1]`` long
+       before the legs have discharged the taps. ``mb_3`` then sees more than
+       4 V from gate to source, and a 4 to 3 change puts about 2.4 V on
+       ``mb_1``. Holding ``dis`` high for longer does not help, and a bench
+       that changes ``n`` late in the ``dis`` pulse passes.
+     - ``byp[3:1]`` is held low while ``dis`` is high, so a new count acts
+       only after ``dis`` falls. The mode-change testbench changes ``n``
+       before it raises ``dis``.
+     - Not built yet. Kept as the row ``mode_overstress`` of both pump
+       configurations (at most 1.95 V on SKY130 and 1.65 V on SG13G2 between
+       any two terminals of a MOS), which is open in the pending list.
+   * - S2
+     - Nothing defines which signal closes the output latch of the fuse read
+       path. If ``rd`` falls with or before ``strobe``, the header cuts the
+       sense stage's supply while the output latch still follows it, and
+       ``q`` can lose the word that was read. A bench that drops ``strobe``
+       first, or counts misreads before ``rd`` falls, still reports no
+       misreads.
+     - The output latch closes on an internal capture signal, and the header
+       stays on until that latch has closed, whichever of ``rd`` and
+       ``strobe`` falls first. Misreads are counted after the header is off,
+       for both orders.
+     - Not built yet. Kept as the row ``read_order`` of both fuse
+       configurations (no bit of ``q`` wrong after the header is off, for
+       both orders), which is open in the pending list.

@@ -1,0 +1,7 @@
+"""Module entry."""
+
+import sys
+
+from taylift.cli import main
+
+sys.exit(main())
