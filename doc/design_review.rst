@@ -110,9 +110,10 @@ Findings
        under mismatch in characterisation. Layout faults with rows on SKY130
        only. ``startup`` stops at the 90 % crossing. CI is counted in runs
        per configuration and timed on two cores.
-     - CI log with its time on two cores. Started, because CI is timed on
-       two cores for the stage cell. The budget of runs per pump
-       configuration is not built yet.
+     - CI log with its time on two cores. Started: the CI run of the stage
+       release took 1 min 43 s on a clean clone with an empty HOME under
+       ``taskset -c 0,1``, of which ``signoff run`` on ``pump_sky130`` took
+       39 s. The budget of runs per pump configuration is not built yet.
    * - R7
      - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
        stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one

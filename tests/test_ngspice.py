@@ -54,8 +54,14 @@ def test_stage_bench_on_schematic(design: Path, tmp_path: Path) -> None:
     assert comparison.predicted == pytest.approx(2.3289064, abs=1e-6)
     assert 2.28 < figures.vout < 2.34
     assert abs(comparison.miss_percent) <= 100 * TOLERANCE
-    assert 0 < figures.ripple_mv < 10
     assert figures.settled and 11 <= figures.cycles < 300
+
+    # Ripple against the droop of the load and one plate over a half period:
+    # 1e-6 A * 500e-9 s / (100e-12 + 7.033e-12) F = 4.671 mV.
+    # The PMOS takes tens of ns to hand the charge over, so the simulated ripple sits somewhat below it.
+    droop_mv = 1e3 * 1e-6 * 500e-9 / (100e-12 + 7.03298e-12)
+    print(f"ripple {figures.ripple_mv:.3f} mV, half-period droop {droop_mv:.3f} mV")
+    assert 0.6 * droop_mv < figures.ripple_mv < 1.1 * droop_mv
 
 
 def test_stage_bench_stops_at_cycle_limit(design: Path, tmp_path: Path) -> None:
