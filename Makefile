@@ -4,7 +4,9 @@ PYTHON ?= python3
 RUN ?= build/runs
 VENV ?= .venv
 KIT ?= sky130
+KITS ?= sky130 sg13g2
 CELL ?= pump_stage
+JOBS ?= 2
 SIGNOFF_CONFIGS ?= pump_sky130 pump_sg13g2 fuse_sky130 fuse_sg13g2
 
 SIZES := design/$(KIT)/$(CELL).json
@@ -15,9 +17,16 @@ EXTRACTED := build/extracted/$(CELL).spice
 STAMP := $(VENV)/.installed
 TAYLIFT := $(VENV)/bin/taylift
 
-.PHONY: all help pdk-guard venv netlist layout extract stage stage-schematic test signoff clean
+# Hdl21 venv, with Python 3.11 named because pip under 3.13 falls back to an hdl21 source release that does not build
+HDL21_PYTHON ?= python3.11
+HDL21_VENV ?= .venv-hdl21
+HDL21_PACKAGES := hdl21==7.0.0 sky130-hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0 pydantic==2.6.4
+HDL21_STAMP := $(HDL21_VENV)/.installed
 
-all: netlist layout extract stage ## netlist, layout, extraction and the stage bench on the extracted netlist
+.PHONY: all help pdk-guard venv size netlist layout extract stage stage-schematic compare record devices fit-rise \
+	benchmark test signoff clean
+
+all: size netlists layout extract stage compare ## sizes, netlists, stage layout and benches, and the model table
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN {FS = ":.*## "} {printf "  %-16s %s\n", $$1, $$2}'
@@ -34,7 +43,10 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP) ## the project's virtual environment
 
-netlist: $(STAMP) ## render the schematic netlist from the sizes JSON
+size: $(STAMP) ## search the sizes of both kits, or keep the committed ones when no input changed
+	for kit in $(KITS); do $(TAYLIFT) size $$kit --if-changed || exit 1; done
+
+netlist: $(STAMP) ## render the stage netlist from the sizes JSON
 	$(TAYLIFT) netlist $(SIZES) -o $(SCHEMATIC)
 
 layout: $(GDS) ## draw the stage in Magic
@@ -51,12 +63,27 @@ $(EXTRACTED): $(GDS) $(SCHEMATIC) | pdk-guard
 	test -s $@
 
 stage: $(STAMP) $(EXTRACTED) | pdk-guard ## stage bench on the extracted netlist, predicted against simulated
-	$(TAYLIFT) compare $(SIZES) --netlist $(EXTRACTED) --run-dir $(RUN)
+	$(TAYLIFT) stage $(SIZES) --netlist $(EXTRACTED) --run-dir $(RUN)
 
 stage-schematic: $(STAMP) | pdk-guard ## stage bench on the schematic netlist (Cpar 0)
-	$(TAYLIFT) compare $(SIZES) --netlist $(SCHEMATIC) --run-dir $(RUN)
+	$(TAYLIFT) stage $(SIZES) --netlist $(SCHEMATIC) --run-dir $(RUN)
 
-test: $(STAMP) | pdk-guard ## run the tests
+compare: $(STAMP) | pdk-guard ## chains of 1 to 4 stages on both kits at every sign-off corner against the model
+	$(TAYLIFT) compare --jobs $(JOBS) --run-dir $(RUN)
+
+record: $(STAMP) | pdk-guard ## the comparison, recording the model's misses for the search's margins
+	$(TAYLIFT) compare --jobs $(JOBS) --run-dir $(RUN) --record
+
+devices: $(STAMP) | pdk-guard ## characterise the switch and MIM devices of both kits
+	for kit in $(KITS); do $(TAYLIFT) characterise $$kit --jobs $(JOBS) --run-dir $(RUN) || exit 1; done
+
+fit-rise: $(STAMP) | pdk-guard ## fit the model's start-up term of both kits to ngspice
+	for kit in $(KITS); do $(TAYLIFT) fit-rise $$kit --jobs $(JOBS) --run-dir $(RUN) || exit 1; done
+
+benchmark: $(STAMP) | pdk-guard ## time the search against one ngspice run of the n4 length
+	for kit in $(KITS); do $(TAYLIFT) benchmark $$kit --run-dir $(RUN) || exit 1; done
+
+test: $(STAMP) $(HDL21_STAMP) | pdk-guard ## run the tests
 	$(VENV)/bin/pytest -v tests
 
 signoff: | pdk-guard ## run signoff on every configuration
@@ -67,6 +94,23 @@ signoff: | pdk-guard ## run signoff on every configuration
 	done; \
 	test -z "$$failed" || { echo "signoff failed:$$failed" >&2; exit 1; }
 
-clean: ## remove build outputs and the virtual environment
-	rm -rf build $(VENV) taylift.egg-info
+clean: ## remove build outputs and the virtual environments
+	rm -rf build $(VENV) $(HDL21_VENV) taylift.egg-info
 	find taylift tests -name __pycache__ -type d -prune -exec rm -rf {} +
+
+# Hdl21 venv
+
+.PHONY: .venv-hdl21 netlists
+
+$(HDL21_STAMP):
+	$(HDL21_PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet $(HDL21_PACKAGES)
+	touch $@
+
+.venv-hdl21: $(HDL21_STAMP) ## the Hdl21 venv of the netlist generators
+
+netlists: $(STAMP) ## stage and chain netlists of both kits, through Hdl21 where its venv can be made
+	$(MAKE) --no-print-directory .venv-hdl21 || echo "netlists: the Hdl21 venv could not be made, so the Jinja2 templates are used"
+	$(TAYLIFT) netlist design/sky130/pump_stage.json -o design/sky130/pump_stage.spice --hdl21-python $(HDL21_VENV)/bin/python
+	$(TAYLIFT) netlist design/sky130/charge_pump.json --write chain --hdl21-python $(HDL21_VENV)/bin/python
+	$(TAYLIFT) netlist design/sg13g2/charge_pump.json --write both --hdl21-python $(HDL21_VENV)/bin/python

@@ -14,11 +14,11 @@ clock generator, the bypass switches in simulation, N=2 and N=3, the fuse read
 path at the edges of intact and blown resistance, the Hdl21 fallback, or any
 figure on extracted netlists.
 
-So far the only covering parts that exist are those of the SKY130 doubler
-stage cell ``pump_stage`` (its DRC, its LVS with each MIM written as units
-with ``m``, and its extraction, all in ``signoff run`` in CI) and the timing
-of CI on two cores. Every other covering part is marked "not built yet" in the
-table.
+So far the covering parts that exist are those of the SKY130 doubler stage
+cell ``pump_stage`` (its DRC, its LVS with each MIM written as units with
+``m``, and its extraction, all in ``signoff run`` in CI), the timing of CI on
+two cores, and the parts of the sizing tool named in the table. Every other
+covering part is marked "not built yet" in the table.
 
 Findings
 --------
@@ -60,7 +60,12 @@ Findings
        longer PMOS and stacked off devices. Corner leakage is part of the
        model's supply power. Closed together with R5.
      - ``idle`` bench at every sign-off corner, and the model's leakage term
-       compared once with a single-device run. Not built yet.
+       compared once with a single-device run. Started: the model's idle and
+       corner leakage terms are built from single-device runs at each
+       sign-off corner (``taylift characterise``) and tested at one point
+       against a hand calculation, and the search holds 5 nA per pump. No
+       driver chain has been simulated against them, and the ``idle`` bench
+       is not built yet.
    * - R3
      - A precharged bench that voids a run on drift never measures a planted
        open in stage 2, because ``vout`` then falls by up to 10 mV per cycle
@@ -75,7 +80,10 @@ Findings
        counts the change of energy stored in the load capacitor.
      - ``n4`` and ``n1`` benches, fault entries, and a test of the
        efficiency measure against a hand calculation with a known drift.
-       Not built yet.
+       Started: the efficiency measure of the comparison benches is tested
+       against a made-up waveform with a known drift, and those benches
+       precharge every node and follow the settling rule. The pump's ``n4``
+       and ``n1`` benches and the fault entries are not built yet.
    * - R4
      - An idle bench started from power-up measures the taps still charging
        through the well diodes (10.6 nA at 100 us, 3.4 nA at 300 us and
@@ -97,7 +105,12 @@ Findings
        5 ns or less. The model's reverse charge grows with gap, edge time
        and switch width.
      - ``n4`` and ``phases`` benches, and the model's efficiency term
-       compared with ngspice at one gap and edge time. Not built yet.
+       compared with ngspice at one gap and edge time. Started: the model's
+       reverse charge grows with gap, edge time and switch strength, and its
+       core efficiency is compared with ngspice on chains of 1 to 4 stages at
+       the searched gap of 1.5 ns and edges of 0.16 ns (largest miss 1.4 % on
+       SKY130 and 6.4 % on SG13G2). The ``n4`` and ``phases`` benches are not
+       built yet.
    * - R6
      - A fault aimed at a row re-runs that row at every sign-off corner.
        With five corners and the first run times, one kit with its faults
@@ -126,7 +139,11 @@ Findings
        as large as the model's measured miss. SG13G2 then needs about
        37300 um2 of MIM, so its area row may stay unmet.
      - ``startup`` bench at ``ss_cold``, and the model's rise time compared
-       with ngspice at each corner. Not built yet.
+       with ngspice at each corner. Started: the start-up term is fitted per
+       corner over four switch sizes, the comparison runs a start-up from
+       0 V at each corner, and the search runs one at ``ss_cold`` on its
+       result (SKY130 196.1 us against 184.7 us predicted, SG13G2 183.0 us
+       against 185.8 us). The pump's own ``startup`` bench is not built yet.
    * - R8
      - Magic's ``cap_mim_m3_1`` generator stops at 30 um a side, and a 6 pF
        plate is therefore drawn as four units. Against a single 54.7 um device netgen

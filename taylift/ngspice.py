@@ -8,7 +8,7 @@ from collections.abc import Callable
 from pathlib import Path
 
 from taylift.errors import TayliftError
-from taylift.kits import Kit
+from taylift.kits import Kit, spiceinit_lines
 
 RUN_LINES = ("set num_threads=1", "set rndseed=1")
 ERROR = re.compile(r"\berror\b|is not available", re.IGNORECASE)
@@ -22,7 +22,7 @@ def prepare_run(root: Path, name: str, kit: Kit) -> Path:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join((*kit.init_lines, *RUN_LINES)) + "\n")
+    (folder / ".spiceinit").write_text("\n".join((*spiceinit_lines(kit), *RUN_LINES)) + "\n")
     return folder
 
 

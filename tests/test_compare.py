@@ -1,10 +1,12 @@
-"""Stage bench figure tests."""
+"""Bench figure tests."""
 
 from pathlib import Path
 
 import pytest
 
-from taylift.compare import Waveform, peak_to_peak, read_waveform, render_bench, stage_figures, window_mean
+from taylift.measure import (Waveform, crossing_time, efficiency, peak_to_peak, read_traces, read_waveform,
+                             stage_figures, window_mean)
+from taylift.stage_bench import render_bench
 from taylift.errors import TayliftError
 from taylift.ngspice import echoed_number
 
@@ -101,4 +103,87 @@ def test_bench_deck(tmp_path: Path) -> None:
     assert "xdut in out phi1 phi2 vss pump_stage" in lines
     assert ".ic v(out)=2.32891 v(xdut.a)=1.2 v(xdut.b)=2.32891" in lines
     assert "let limit = 300" in lines
+    assert "meas tran mean_now avg v(out) from=$&now_start to=$&now_end" in [line.strip() for line in lines]
+    assert "wrdata vout.txt v(out)" in lines
     assert lines[-1] == ".end"
+
+
+# Made-up waveform of tests/cases/compare_efficiency.txt, over 0 to 2 us:
+#   vout rises linearly from 5.000 to 5.002 V, 1 mV per 1 us cycle
+#   vdd 1.2 V at -6 uA (7.2 uW drawn), phi1 1.2 V at -1 uA (1.2 uW), phi2 and vss at 0 V (nothing)
+#   drawn     = (7.2 + 1.2) uW * 2 us                                        = 16.8 pJ
+#   load      = 1 uA * 5.001 V (mean) * 2 us                                 = 10.002 pJ
+#   stored    = 100 pF / 2 * (5.002^2 - 5.000^2) V^2 = 50 pF * 0.020004 V^2   = 1.0002 pJ
+#   efficiency = (10.002 + 1.0002) / 16.8                                    = 65.4893 %
+#   without the stored term it would be 10.002 / 16.8                        = 59.5357 %
+SOURCES = [("v(vdd)", "i(vvdd)"), ("v(phi1)", "i(vphi1)"), ("v(phi2)", "i(vphi2)"), ("v(vss)", "i(vvss)")]
+VECTORS = ("v(vout)", *(name for pair in SOURCES for name in pair))
+
+
+def test_efficiency_with_known_drift(cases: Path) -> None:
+    traces = read_traces(cases / "compare_efficiency.txt", VECTORS)
+    percent = efficiency(traces, "v(vout)", SOURCES, 0.0, 2e-6, 1e-6, 100e-12)
+    print(f"efficiency {percent:.4f} %, hand calculation 65.4893 %")
+    assert percent == pytest.approx(65.4893, abs=1e-3)
+
+    # The stored energy is what separates it from the load-only figure
+    assert efficiency(traces, "v(vout)", SOURCES, 0.0, 2e-6, 1e-6, 1e-30) == pytest.approx(59.5357, abs=1e-3)
+
+
+def test_efficiency_over_an_inner_window(cases: Path) -> None:
+    # 0.5 to 1.5 us: (5.001 + 50 pF * (5.0015^2 - 5.0005^2) / 1 pJ) / 8.4 = 5.5011 / 8.4 = 65.4893 %
+    traces = read_traces(cases / "compare_efficiency.txt", VECTORS)
+    assert efficiency(traces, "v(vout)", SOURCES, 0.5e-6, 1.5e-6, 1e-6, 100e-12) == pytest.approx(65.4893, abs=1e-3)
+
+
+def test_efficiency_without_drawn_energy_fails(cases: Path) -> None:
+    traces = read_traces(cases / "compare_efficiency.txt", VECTORS)
+    with pytest.raises(TayliftError, match="no efficiency"):
+        efficiency(traces, "v(vout)", [("v(phi2)", "i(vphi2)")], 0.0, 2e-6, 1e-6, 100e-12)
+
+
+def test_traces_by_name(cases: Path) -> None:
+    traces = read_traces(cases / "compare_efficiency.txt", ("v(vout)", "i(vvdd)"))
+    assert traces.times[-1] == pytest.approx(2e-6)
+    assert traces.waveform("v(vout)").at(0.25e-6) == pytest.approx(5.00025)
+    with pytest.raises(TayliftError, match=r"no vector v\(phi1\)"):
+        traces.waveform("v(phi1)")
+
+
+@pytest.mark.parametrize(
+    "name, words",
+    [
+        ("compare_garbled_traces.txt", r"compare_garbled_traces.txt:3: cannot read"),
+        ("compare_short_row.txt", r"compare_short_row.txt:3: 2 columns, not 3"),
+        ("compare_efficiency.txt", r"no vector v\(nowhere\) in the header"),
+        ("garbled_vout.txt", r"header must start with time"),
+        ("absent.txt", r"absent.txt: cannot read the waveform"),
+    ],
+)
+def test_bad_traces_fail(cases: Path, name: str, words: str) -> None:
+    with pytest.raises(TayliftError, match=words):
+        read_traces(cases / name, ("v(vout)", "v(vdd)", "v(nowhere)") if name == "compare_efficiency.txt"
+                    else ("v(vout)", "v(vdd)"))
+
+
+def test_mean_and_ripple_of_a_made_up_cycle() -> None:
+    # One 1 us cycle of a saw: 5.0 V, up to 5.01 V at 0.1 us, down to 4.99 V at 0.9 us, back to 5.0 V at 1 us.
+    # Mean: the rising and falling halves about 5.0 V cancel, so 5.0 V; pk-pk 20 mV.
+    times = [0.0, 0.1e-6, 0.9e-6, 1e-6]
+    values = [5.0, 5.01, 4.99, 5.0]
+    samples = Waveform(times, values).window(0.0, 1e-6)
+    assert window_mean(samples) == pytest.approx(5.0, abs=1e-9)
+    assert peak_to_peak(samples) == pytest.approx(0.02, abs=1e-9)
+
+
+def test_crossing_time_interpolates() -> None:
+    # 0 V at 0 s to 5 V at 100 us: 4.5 V is crossed at 90 us
+    waveform = Waveform([0.0, 50e-6, 100e-6], [0.0, 2.5, 5.0])
+    assert crossing_time(waveform, 4.5) == pytest.approx(90e-6)
+
+
+def test_crossing_never_reached_fails() -> None:
+    with pytest.raises(TayliftError, match="never reaches 4.5"):
+        crossing_time(Waveform([0.0, 50e-6, 100e-6], [0.0, 2.5, 4.4]), 4.5)
+    with pytest.raises(TayliftError, match="already at or above"):
+        crossing_time(Waveform([0.0, 1e-6], [4.6, 4.7]), 4.5)

@@ -6,15 +6,25 @@ import pytest
 
 from taylift.cli import main
 from taylift.errors import TayliftError
-from taylift.sizes import read_sizes
+from taylift.sizes import read_pump_sizes, read_sizes
 
 
-def test_design_sizes_read(design: Path) -> None:
-    sizes = read_sizes(design / "pump_stage.json")
+def test_first_cut_sizes_read(cases: Path) -> None:
+    sizes = read_sizes(cases / "stage_first_cut.json")
     assert sizes.cell == "pump_stage"
     assert sizes.kit.name == "sky130"
     assert (sizes.nmos.model, sizes.nmos.width_um, sizes.nmos.length_um) == ("sky130_fd_pr__nfet_01v8", 2.0, 0.15)
     assert (sizes.mim.model, sizes.mim.unit_um, sizes.mim.count) == ("sky130_fd_pr__cap_mim_m3_1", 29.5, 4)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_stage_sizes_are_the_pumps(design: Path, kit: str) -> None:
+    # The stage file is written by the search from the pump's sizes and must hold the same devices
+    folder = design.parent / kit
+    stage, pump = read_sizes(folder / "pump_stage.json"), read_pump_sizes(folder / "charge_pump.json")
+    print(f"{kit}: {stage.nmos}, {stage.pmos}, {stage.mim}")
+    assert stage.kit == pump.kit
+    assert (stage.nmos, stage.pmos, stage.mim) == (pump.nmos, pump.pmos, pump.mim)
 
 
 def test_mim_unit_at_limit_passes(cases: Path) -> None:

@@ -17,8 +17,8 @@ while cycles le limit
   let now_end = cycles * period
   let past_start = (cycles - 1 - window) * period
   let past_end = (cycles - window) * period
-  meas tran mean_now avg v(out) from=$&now_start to=$&now_end
-  meas tran mean_past avg v(out) from=$&past_start to=$&past_end
+  meas tran mean_now avg v({{ output }}) from=$&now_start to=$&now_end
+  meas tran mean_past avg v({{ output }}) from=$&past_start to=$&past_end
   let drift = (mean_now - mean_past) / window
   let drift_uv = drift * 1e6
   echo progress: cycle $&cycles mean $&mean_now V drift $&drift_uv uV per cycle
@@ -35,7 +35,9 @@ while cycles le limit
   resume
 end
 
-* Write the output waveform and the count
-wrdata {{ waveform }} v(out)
+* Write the waveforms and the count
+set wr_singlescale
+set wr_vecnames
+wrdata {{ waveform }} {{ vectors | join(" ") }}
 echo cycles_run $&cycles
 .endc

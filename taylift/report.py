@@ -1,0 +1,5 @@
+"""Progress lines."""
+
+
+def report(line: str) -> None:
+    print(line, flush=True)

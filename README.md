@@ -2,20 +2,76 @@
 
 Taylift sizes reconfigurable cross-coupled (Pelliconi) charge pumps and proves the sizes on blocks that pass sign-off on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The blocks are a four-stage pump for harvester-fed sensor nodes (VDD 1.2 V, 1 MHz, 1 uA into 100 pF, stage count 1 to 4 by bypass switches) and the read path of an 8-bit poly-fuse trim array. Everything is built from source by `make` and judged by `signoff run`.
 
-This release contains the first cell of the pump, the doubler stage `pump_stage` on SKY130, with its layout, its sign-off checks and a testbench on its extracted netlist. The whole pump, the SG13G2 blocks and the fuse read path are not built yet. Every row, cell and fault that is still open is listed in `signoff/pending`.
+This release contains the sizing tool: the analytic pump model, the device data of both kits, the search that chooses the pump's sizes, the netlist generators of both kits, and the comparison of every prediction with ngspice on chains of 1 to 4 transistor-level stages at the three sign-off corners. It also contains the doubler stage `pump_stage` on SKY130, drawn from the searched sizes, with its sign-off checks and a testbench on its extracted netlist. The whole pump, the SG13G2 layouts and the fuse read path are not built yet. Every row, cell and fault that is still open is listed in `signoff/pending`.
 
 ## Setting up
 
 You need Python 3.11, GNU Make, Magic, Netgen, ngspice, KLayout, tcllib and the sign-off command `signoff`. The process kits are read from `$PDK_ROOT` (for example `/opt/pdk`), which must hold `sky130A` and `ihp-sg13g2`.
 
 ```
-make          # build the stage from its sizes, run its testbench, print predicted and simulated output
+make          # sizes, netlists, stage layout and stage bench, and the table of the model against ngspice
 make test     # run the tests
 ```
 
-Both targets create the virtual environment `.venv` on first use and install the package `taylift` into it. `make help` lists every target. The knobs `PYTHON`, `VENV`, `RUN`, `KIT` and `CELL` can be set on the command line.
+Both targets create the virtual environment `.venv` on first use and install the package `taylift` with Jinja2 and Optuna into it. The netlist generators run in a second environment, `.venv-hdl21`, with `hdl21`, `sky130-hdl21` and `ihp-hdl21` 7.0.0 under Python 3.11, which `make test` and `make netlists` create. Python 3.11 is named for it because pip under Python 3.13 falls back to an older `hdl21` source release that does not build. `make help` lists every target. The knobs `PYTHON`, `VENV`, `RUN`, `KIT`, `KITS`, `CELL`, `JOBS` and `HDL21_PYTHON` can be set on the command line.
 
-The specification names Hdl21 (`hdl21`, `sky130-hdl21`, `ihp-hdl21`) for the netlist generators and Optuna for the sizing search. Neither is part of this release, so nothing installs them. The netlist is written from the Jinja2 templates in `taylift/templates`, and the sizes are the first cut of the plan.
+## Sizing tool
+
+The command `taylift` has one subcommand per step. The steps that run ngspice take `--jobs` (runs at a time, one ngspice thread each) and `--run-dir` (a folder per run under it).
+
+| command | what it does | writes |
+|---|---|---|
+| `taylift model` | prints every figure the model predicts, for any stage count, supply, clock, capacitance and load | nothing |
+| `taylift characterise KIT` | single-device ngspice runs per sign-off corner | `design/KIT/devices.json` |
+| `taylift fit-rise KIT` | start-up runs from 0 V at four switch sizes per corner, least-squares fit of the rise term | `design/KIT/rise_fit.json` |
+| `taylift size KIT` | Optuna TPE search of the pump sizes against the limits file, then a start-up run at `ss_cold` on the result | `design/KIT/charge_pump.json`, `design/KIT/pump_stage.json` |
+| `taylift netlist SIZES` | stage and chain netlists through Hdl21, or the Jinja2 templates when Hdl21 fails | `design/KIT/pump_stage.spice`, `design/KIT/pump_chain.spice` |
+| `taylift compare` | chains of 1 to 4 stages on both kits at every sign-off corner, and a start-up run per corner, against the model | `build/compare/model_table.json`, with `--record` `design/KIT/model_miss.json` |
+| `taylift stage SIZES --netlist N` | the single-stage bench | nothing |
+| `taylift benchmark KIT` | times the search against one ngspice run of the `n4` length | nothing |
+
+Every generated file is committed with the command that wrote it in its `source` key or first line. The search runs in `make` only when one of its inputs changed: the limits file, the device data, the rise fit, the recorded misses, its settings and the model's source files, whose hash it keeps in `charge_pump.json`. The model, its device data and the search are described in `doc/sizing.rst`.
+
+The model works as a calculator. Without `--kit` it gives the ideal-switch limit, and with a kit it takes the switches and drivers of the kit's sizes file and the device data of each sign-off corner:
+
+```
+taylift model --stages 8 --vdd 1.2 --freq 50e6 --cap 2e-12 --load 1e-6
+taylift model --kit sky130 --corner ss_cold --stages 4 --cap 14e-12
+```
+
+### Chosen sizes
+
+`taylift size sky130` and `taylift size sg13g2` (seed 1, 400 trials) chose the sizes below. Each row of the limits file is held at its worst sign-off corner with a margin of the larger of the recorded model miss and a floor (1 % on the output, 10 % on efficiency, 15 % on ripple and 7.5 % on the rise time), 5 nA on the leakage rows and 0.5 ns for mismatch on the gap. Both searches are bound by the rise time at `ss_cold`, and the gap is then set to the least that keeps every row.
+
+| item | SKY130 | SG13G2 |
+|---|---|---|
+| NMOS switches, W/L | 1.4 / 0.39 um | 0.85 / 0.29 um |
+| PMOS switches, W/L | 1.8 / 0.19 um | 1.0 / 0.31 um |
+| MIM per plate | 7 units of 20 um | 5 units of 21.3 um |
+| stage capacitance, tt | 11.37 pF | 6.84 pF |
+| last driver, NMOS / PMOS | 3.6 / 10.8 um, PMOS L 0.25 um | 1.55 / 1.55 um, PMOS L 0.25 um |
+| driver chain | 2 inverters, taper 6 | 2 inverters, taper 3.5 |
+| gap at the plates | 1.5 ns | 1.5 ns |
+| plate edge, tt | 0.162 ns | 0.153 ns |
+| pumping MIM area | 22400 um2 | 18148 um2 |
+| rise time at `ss_cold`, predicted / simulated | 184.7 / 196.1 us | 185.8 / 183.0 us |
+
+The rise times are those of the start-up run of each search. The SKY130 one is 6.2 % slower than predicted, inside the 7.5 % margin. SG13G2 holds the same rows with 60 % of the capacitance, because its start-up at `ss_cold` stays closer to the output-resistance limit: the fitted scale on that limit is 1.24 there and 1.91 on SKY130, whose cold PMOS has a threshold near 1 V.
+
+### Model against ngspice
+
+`make compare` runs the 24 chain variants and the 6 start-up runs and prints one table, with each miss as (ngspice - model) / model in % and every output miss over 10 % marked `MISS`. The efficiency compared is the model's core efficiency, because the benches drive the plates from ideal sources. An excerpt of `taylift compare --jobs 4` on the committed sizes (run folders `build/runs/compare_KIT_CORNER_N`):
+
+```
+variant                    | vout (V)                     | efficiency (%)               | ripple (mV)                  | rise_time (us)               |
+                           |     model   ngspice   miss % |     model   ngspice   miss % |     model   ngspice   miss % |     model   ngspice   miss % |
+sky130 tt N=4              |     5.631     5.633    +0.04 |     88.53     89.77    +1.40 |     4.569     4.669    +2.20 |                              |
+sky130 ss_cold startup     |                              |                              |                              |     184.7     196.1    +6.17 |
+ihp-sg13g2 ff_hot N=4      |     5.379     5.382    +0.06 |     71.57     76.17    +6.43 |       6.2     6.647    +7.21 |                              |
+output misses over 10 %: none
+```
+
+The largest output miss is 0.13 % on SKY130 and 0.20 % on SG13G2. The table ends with each figure's largest miss against the margin that the search held, so a search made with too small a margin shows as `OVER`.
 
 ## Sign-off
 
@@ -30,17 +86,19 @@ signoff run signoff/fuse_sg13g2.toml
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of every configuration in this release. The limits files `signoff/NAME.limits.toml` are copies of the locked specification and are never edited. Each configuration includes its limits file and adds the cells, the project's own rows and the fault entries.
 
+The project's row `model_vout` of each pump configuration runs `benches/model_vout.py` at each sign-off corner. It chains the stage netlist that signoff hands over (the extracted stage on SKY130, the schematic on SG13G2 until its stage is drawn) into 1 to 4 stages and prints the largest output miss of the model, which must be 10 % or less.
+
 | configuration | cells | state |
 |---|---|---|
-| `pump_sky130` | `pump_stage` (DRC, LVS, extraction), `charge_pump` (not laid out) | DRC, LVS and extraction pass on `pump_stage`, the `mim_spacing` fault is caught by DRC, every spec row is open |
-| `pump_sg13g2` | `pump_stage`, `charge_pump` (neither drawn) | every spec row and fault is open |
+| `pump_sky130` | `pump_stage` (DRC, LVS, extraction), `charge_pump` (not laid out) | DRC, LVS and extraction pass on `pump_stage`, the `mim_spacing` fault is caught by DRC, the project's row `model_vout` passes, every other spec row is open |
+| `pump_sg13g2` | `pump_stage` (schematic only), `charge_pump` (not drawn) | `model_vout` is met on the stage schematic, every spec row and fault is open |
 | `fuse_sky130`, `fuse_sg13g2` | `fuse_array` (not drawn) | every spec row and fault is open |
 
-`.ci/run` installs what it uses, runs `make test` and `make`, runs `signoff run` whole on the four configurations, prints the pending list and fails when a test fails or a run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`.ci/run` installs what it uses, runs `make test` and `make`, runs `signoff run` whole on the four configurations, prints the pending list and the cells not drawn yet, and fails when a test fails or a run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Doubler stage
 
-The stage contains an NMOS cross-coupled pair from `in` to the internal nodes `a` and `b`, a PMOS cross-coupled pair from `a` and `b` to `out`, and two MIM capacitors of C/2 from `a` and `b` to the plate clocks. The sizes are read from `design/sky130/pump_stage.json` by the netlist generator and by the layout script.
+The stage contains an NMOS cross-coupled pair from `in` to the internal nodes `a` and `b`, a PMOS cross-coupled pair from `a` and `b` to `out`, and two MIM capacitors of C/2 from `a` and `b` to the plate clocks. The sizes are read from `design/sky130/pump_stage.json`, which the search writes from `design/sky130/charge_pump.json`, by the netlist generator and by the layout script.
 
 | port | description |
 |---|---|
@@ -52,11 +110,11 @@ The stage contains an NMOS cross-coupled pair from `in` to the internal nodes `a
 
 | device | kit device | size |
 |---|---|---|
-| NMOS pair | `nfet_01v8` in deep n-well, p-well at `in` | W/L 2 / 0.15 um |
-| PMOS pair | `pfet_01v8`, n-well at `out` | W/L 2 / 0.15 um |
-| each plate | `cap_mim_m3_1`, top plate on `a` or `b` | 4 units of 29.5 x 29.5 um, 7.03 pF |
+| NMOS pair | `nfet_01v8` in deep n-well, p-well at `in` | W/L 1.4 / 0.39 um |
+| PMOS pair | `pfet_01v8`, n-well at `out` | W/L 1.8 / 0.19 um |
+| each plate | `cap_mim_m3_1`, top plate on `a` or `b` | 7 units of 20 x 20 um, 5.68 pF |
 
-The layout script `layout/sky130/pump_stage.tcl` runs Magic in batch, places the devices from Magic's `sky130` generators and paints the wiring. The deep n-well and the n-well ring around it are tied to `out`, and the PMOS pair sits in an extension of that ring. The two capacitor columns stand side by side above the switches. The cell is 64.72 um by 145.44 um.
+The layout script `layout/sky130/pump_stage.tcl` runs Magic in batch, places the devices from Magic's `sky130` generators and paints the wiring. The deep n-well and the n-well ring around it are tied to `out`, and the PMOS pair sits in an extension of that ring. The two capacitor columns stand side by side above the switches. The cell is 45.72 um by 171.74 um.
 
 ### Stage testbench
 
@@ -68,23 +126,24 @@ where C is the MIM capacitance of both plates plus the extracted capacitance fro
 
 | figure | value |
 |---|---|
-| C | 14.680 pF (14.066 pF of MIM and 614 fF from top plate to own clock) |
-| Cpar | 25.4 fF |
-| predicted output | 2.3298 V |
-| simulated output | 2.3229 V |
-| miss | -0.30 % |
-| ripple | 3.8 mV |
-| drift | -91 uV per cycle after 24 cycles |
+| C | 11.874 pF (11.368 pF of MIM and 506 fF from top plate to own clock) |
+| Cpar | 25.7 fF |
+| predicted output | 2.3132 V |
+| simulated output | 2.3095 V |
+| miss | -0.16 % |
+| ripple | 3.6 mV |
+| drift | -94 uV per cycle after 23 cycles |
 
-These figures come from `make` on the extracted netlist of this release's layout (run folder `build/runs/tran_pump_stage_extracted`). Note that Magic counts about 307 fF per plate between the top plate metal (metal 4) and the bottom plate (metal 3) over the MIM area, although the MIM's own top plate lies between them. This adds about 4 % to C in the extracted netlist, so the extracted stage is likely slightly optimistic.
+These figures come from `make extract stage` on the extracted netlist of this release's layout (run folder `build/runs/tran_pump_stage_extracted`). Note that Magic counts about 253 fF per plate between the top plate metal (metal 4) and the bottom plate (metal 3) over the MIM area, although the MIM's own top plate lies between them. This adds about 4 % to C in the extracted netlist, so the extracted stage is likely slightly optimistic.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `taylift/` | the sizing tool: kits, sizes, netlist, stage model, ngspice runs, comparison |
-| `design/sky130/` | sizes and the generated schematic netlist |
+| `taylift/` | the sizing tool: kits, specification, device data, model, search, netlists, benches, comparison |
+| `design/sky130/`, `design/sg13g2/` | device data, rise fit, recorded misses, sizes and the generated netlists |
+| `benches/` | the signoff bench of the `model_vout` row |
 | `layout/sky130/` | Magic layout script |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | tests, with `cases/` (the project's own inputs) and `faults/` (planted faults) |
-| `doc/` | block descriptions and the design review table |
+| `doc/` | block descriptions, the sizing tool and the design review table |
