@@ -126,7 +126,10 @@ Findings
      - CI log with its time on two cores. Started: the CI run of the stage
        release took 1 min 43 s on a clean clone with an empty HOME under
        ``taskset -c 0,1``, of which ``signoff run`` on ``pump_sky130`` took
-       39 s. The budget of runs per pump configuration is not built yet.
+       39 s. With the sizing core (its tests, the 30 runs of the model
+       comparison and the ``model_vout`` rows) the same run took 5 min 1 s,
+       of which ``signoff run`` on ``pump_sky130`` took 32 s. The budget of
+       runs per pump configuration is not built yet.
    * - R7
      - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
        stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one
