@@ -11,7 +11,8 @@ from taylift.errors import TayliftError
 from taylift.kits import Kit, spiceinit_lines
 
 RUN_LINES = ("set num_threads=1", "set rndseed=1")
-ERROR = re.compile(r"\berror\b|is not available", re.IGNORECASE)
+# A transient that aborts on its time step leaves the exit code at 0 and the control section running
+ERROR = re.compile(r"\berror\b|is not available|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def prepare_run(root: Path, name: str, kit: Kit) -> Path:

@@ -1,4 +1,4 @@
-"""Stage sizes."""
+"""Stage and pump sizes."""
 
 import json
 import math

@@ -53,6 +53,16 @@ def test_error_with_exit_code_0_fails(tmp_path: Path, line: str) -> None:
         run_deck(folder, "quiet.spice")
 
 
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-20",
+                                  "tran simulation(s) aborted"])
+def test_aborted_transient_fails(tmp_path: Path, line: str) -> None:
+    # The lines that ngspice prints when a transient gives up, echoed by a deck that otherwise runs
+    folder = prepare_run(tmp_path, "aborted", find_kit("sky130"))
+    (folder / "aborted.spice").write_text(f"aborted\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho {line}\n.endc\n.end\n")
+    with pytest.raises(TayliftError, match="ngspice reported"):
+        run_deck(folder, "aborted.spice")
+
+
 def test_stage_bench_on_schematic(cases: Path, tmp_path: Path) -> None:
     sizes = cases / CASES["sky130"]
     lines: list[str] = []

@@ -216,7 +216,7 @@ def test_rise_time_by_hand(cases: Path) -> None:
 
 def test_ideal_limit_by_hand() -> None:
     # (N + 1) VDD - N Iload / (f C) = 6.0 - 4 * 1 uA / (1 MHz * 14 pF) = 5.714286 V; efficiency 5.714286 / 6 = 95.238 %
-    # t90 = ln(10) * 4 / (1 MHz * 14 pF) * 100 pF = 65.79 us, the plan's 66 us
+    # t90 = ln(10) * 4 / (1 MHz * 14 pF) * 100 pF = 65.79 us
     prediction = predict(PumpDesign(4, 14e-12), Operating())
     assert prediction.vout == pytest.approx(5.714286, abs=1e-6)
     assert prediction.efficiency == pytest.approx(95.238, abs=1e-3)
