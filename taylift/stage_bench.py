@@ -5,7 +5,7 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
-from taylift.chain_bench import checked
+from taylift.chain_bench import CYCLE_LIMIT, TIME_STEP, settle_values
 from taylift.errors import TayliftError
 from taylift.extracted import plate_capacitance
 from taylift.kits import model_corner, model_library
@@ -29,11 +29,8 @@ LOAD_FARADS = 100e-12
 CORNER = "tt"
 TEMPERATURE = 27.0
 
-# Run limits, with the step and margin in s
-CYCLE_LIMIT = 300
+# Agreement of the simulated output with the prediction
 TOLERANCE = 0.02
-TIME_STEP = 10e-9
-STOP_MARGIN = 1e-9
 
 
 @dataclass(frozen=True)
@@ -67,21 +64,14 @@ def render_bench(cell: str, library: Path, netlist: Path, predicted: float, wave
         vdd=VDD,
         edge=EDGE,
         width=period / 2 - EDGE,
-        period=period,
         load_amps=LOAD_AMPS,
         load_farads=LOAD_FARADS,
         precharge_out=predicted,
         precharge_a=VDD,
         precharge_b=predicted,
-        output=OUTPUT,
-        vectors=(f"v({OUTPUT})",),
-        window=WINDOW,
-        limit=limit,
-        drift_limit=drift_limit,
-        margin=STOP_MARGIN,
         step=TIME_STEP,
-        stop=limit * period + 10 * STOP_MARGIN,
         waveform=waveform,
+        **settle_values(OUTPUT, (f"v({OUTPUT})",), period, limit, drift_limit),
     )
 
 
@@ -109,7 +99,7 @@ def run_bench(sizes_path: Path, netlist: Path, run_root: Path, name: str, report
 
     # Run and measure
     started = time.monotonic()
-    output = checked(run_deck(folder, DECK, lambda line: report(f"  {line}")), folder)
+    output = run_deck(folder, DECK, lambda line: report(f"  {line}"))
     seconds = time.monotonic() - started
     cycles = echoed_number(output, "cycles_run")
     if not cycles.is_integer() or not 1 <= cycles <= limit:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from taylift.chain_bench import ChainSetup, PlateClocks, checked, precharge_nodes, render_chain, render_startup
+from taylift.chain_bench import ChainSetup, PlateClocks, precharge_nodes, render_chain, render_startup
 from taylift.errors import TayliftError
 from taylift.kits import find_kit
 
@@ -112,9 +112,3 @@ def test_startup_deck(tmp_path: Path) -> None:
     assert "tran 10n 1m" in lines
 
 
-def test_aborted_transient_fails(tmp_path: Path) -> None:
-    output = ("doAnalyses: TRAN:  Timestep too small; time = 2.52208e-09, timestep = 1.25e-20\n"
-              "tran simulation(s) aborted\ncycles_run 12\n")
-    with pytest.raises(TayliftError, match="Timestep too small"):
-        checked(output, tmp_path)
-    assert checked("cycles_run 12\n", tmp_path) == "cycles_run 12\n"

@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from taylift.cli import main
-from taylift.errors import TayliftError
 from taylift.sizes import read_pump_sizes, read_sizes
 
 
@@ -43,15 +42,8 @@ def test_mim_unit_at_limit_passes(cases: Path) -> None:
         ("no_such_file.json", ["cannot read"]),
     ],
 )
-def test_bad_sizes_fail_clearly(cases: Path, case: str, words: list[str]) -> None:
-    with pytest.raises(TayliftError) as caught:
-        read_sizes(cases / case)
-    message = str(caught.value)
-    print(f"{case}: {message}")
-    assert "\n" not in message
-    assert message.startswith(str(cases / case))
-    for word in words:
-        assert word in message
+def test_bad_sizes_fail_clearly(cases: Path, case: str, words: list[str], fails_in_one_line) -> None:
+    fails_in_one_line(read_sizes, cases / case, words)
 
 
 def test_cli_prints_one_line_and_exits_1(cases: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:

@@ -61,15 +61,8 @@ def test_unknown_names_fail() -> None:
         ("no_such.limits.toml", ["cannot read"]),
     ],
 )
-def test_bad_limits_fail_clearly(cases: Path, case: str, words: list[str]) -> None:
-    with pytest.raises(TayliftError) as caught:
-        read_spec(cases / case)
-    message = str(caught.value)
-    print(f"{case}: {message}")
-    assert "\n" not in message
-    assert message.startswith(str(cases / case))
-    for word in words:
-        assert word in message
+def test_bad_limits_fail_clearly(cases: Path, case: str, words: list[str], fails_in_one_line) -> None:
+    fails_in_one_line(read_spec, cases / case, words)
 
 
 @pytest.mark.parametrize(
