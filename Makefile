@@ -23,10 +23,10 @@ HDL21_VENV ?= .venv-hdl21
 HDL21_PACKAGES := hdl21==7.0.0 sky130-hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0 pydantic==2.6.4
 HDL21_STAMP := $(HDL21_VENV)/.installed
 
-.PHONY: all help pdk-guard venv size netlist layout extract stage stage-schematic compare record devices fit-rise \
-	benchmark test signoff clean
+.PHONY: all help pdk-guard venv size netlist benches layout extract stage stage-schematic compare compare-pump record \
+	devices fit-rise benchmark test signoff clean
 
-all: size netlists layout extract stage compare ## sizes, netlists, stage layout and benches, and the model table
+all: size netlists benches layout extract stage compare ## sizes, netlists, pump decks, stage layout and benches, and the model table
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN {FS = ":.*## "} {printf "  %-16s %s\n", $$1, $$2}'
@@ -49,6 +49,9 @@ size: $(STAMP) ## search the sizes of both kits, or keep the committed ones when
 netlist: $(STAMP) ## render the stage netlist from the sizes JSON
 	$(TAYLIFT) netlist $(SIZES) -o $(SCHEMATIC)
 
+benches: $(STAMP) ## the SKY130 pump's sign-off decks from its sizes and netlist
+	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice -o benches/sky130
+
 layout: $(GDS) ## draw the stage in Magic
 
 $(GDS): $(SIZES) $(LAYOUT_SCRIPT) | pdk-guard
@@ -70,6 +73,9 @@ stage-schematic: $(STAMP) | pdk-guard ## stage bench on the schematic netlist (C
 
 compare: $(STAMP) | pdk-guard ## chains of 1 to 4 stages on both kits at every sign-off corner against the model
 	$(TAYLIFT) compare --jobs $(JOBS) --run-dir $(RUN)
+
+compare-pump: $(STAMP) ## the whole SKY130 pump's model against the figures of its last sign-off run
+	$(TAYLIFT) compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec
 
 record: $(STAMP) | pdk-guard ## the comparison, recording the model's misses for the search's margins
 	$(TAYLIFT) compare --jobs $(JOBS) --run-dir $(RUN) --record
@@ -109,8 +115,9 @@ $(HDL21_STAMP):
 
 .venv-hdl21: $(HDL21_STAMP) ## the Hdl21 venv of the netlist generators
 
-netlists: $(STAMP) ## stage and chain netlists of both kits, through Hdl21 where its venv can be made
+netlists: $(STAMP) ## stage and chain netlists of both kits and the SKY130 pump, through Hdl21 where its venv can be made
 	$(MAKE) --no-print-directory .venv-hdl21 || echo "netlists: the Hdl21 venv could not be made, so the Jinja2 templates are used"
 	$(TAYLIFT) netlist design/sky130/pump_stage.json -o design/sky130/pump_stage.spice --hdl21-python $(HDL21_VENV)/bin/python
 	$(TAYLIFT) netlist design/sky130/charge_pump.json --write chain --hdl21-python $(HDL21_VENV)/bin/python
 	$(TAYLIFT) netlist design/sg13g2/charge_pump.json --write both --hdl21-python $(HDL21_VENV)/bin/python
+	$(TAYLIFT) netlist design/sky130/charge_pump.json --write pump --hdl21-python $(HDL21_VENV)/bin/python

@@ -211,3 +211,74 @@ block's description, and each case is listed as open in the pending list.
      - Not built yet. Kept as the row ``read_order`` of both fuse
        configurations (no bit of ``q`` wrong after the header is off, for
        both orders), which is open in the pending list.
+
+Third review
+------------
+
+A third reader went through the parts of the plan that changed after the second
+review (mode changes after S1, and the switch and driver guidance) with small
+ngspice decks of a four-stage SKY130 chain with ideal capacitors, discharge
+legs, a stack and a latch. Each case below names the part of the project that
+covers it and what that part has shown so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - case
+     - fix in the design
+     - status
+   * - T1
+     - Discharge legs biased from the taps overstress their own top device
+       once the clocks stop. Stopping both plates low drops ``out_3`` to about
+       one PMOS threshold above ``in_3`` while ``vout`` holds on 100 pF, and
+       the top device of the ``vout`` leg then sees 2.7 to 3.0 V from drain
+       to source when ``dis`` rises.
+     - The pump discharges through a ladder of PMOS switches, one across each
+       stage, each returning its tap's charge to the tap below and finally to
+       ``vdd``. Each switch's gate is held about two NMOS thresholds below its
+       own tap by a diode pair and pulled down by a current-limited stack, so
+       no bias comes from another tap. The clocks stop in the clock-low phase
+       (plate a low, plate b high), so the plates of each stage stay
+       complementary.
+     - Fixed in the schematic. One exploratory transient of the schematic
+       before the clamp diodes of the detector's stacks were added (N=4 at tt,
+       ``dis`` high for 4.8 us, then the pump restarting; a deck outside the
+       repository) kept every MOS within 1.86 V. The ``mode`` bench, which
+       covers every corner from the rising edge of ``dis``, is not built yet
+       and is listed under ``mode_overstress``.
+   * - T2
+     - A ``dis`` pulse of 1 us applies a lower count on a charged pump and
+       puts 3.48 V on ``mb_3``.
+     - A hold latch, set by ``dis``, keeps ``byp[3:1]`` low and the clocks
+       stopped until a detector reports ``vout`` and every tap discharged.
+       The detector compares each tap's sensing PMOS with a replica at
+       ``vdd``.
+     - Built, not yet measured by a project bench. Exploratory decks outside
+       the repository, on the schematic before the clamp diodes were added,
+       put the detector's threshold (a DC sweep of all taps together) 0.32 V
+       above VDD at tt, 0.20 V at ``ss_cold`` and 0.04 V at ``ff_hot``, and in
+       the transient above the hold released when ``vout`` was 0.51 V above
+       VDD, more than the plan's 0.4 V. That is a listed miss until the
+       ``mode`` bench, with its 1 us and 200 pF cases, measures it.
+   * - T3
+     - A rise-time term that cannot see switch size lets the search choose
+       weak switches that miss ``rise_time`` at ``ss_cold``.
+     - The start-up term depends on the switches' conductance and is fitted
+       over several sizes, and the search runs the start-up bench at
+       ``ss_cold`` on its final candidate.
+     - Already handled by the sizing core. The whole pump's ``startup``
+       bench now runs in ``signoff run`` at every corner on the schematic.
+   * - T4
+     - The count latch has no DC state with its enable low, so an operating
+       point can leave it at mid-supply or at the wrong count.
+     - The ``idle`` bench sets the count with ``.nodeset`` on the latch and
+       hold nodes and uses source stepping alone, and every pump bench checks
+       the latch outputs and ``byp[3:1]`` against the count before it prints
+       a figure. The ``idle`` bench also refuses an operating point whose
+       supply currents do not balance.
+     - Fixed. Without source stepping the N=1 operating point left the latch
+       at 0.55 V and the check caught it. At ``ss_cold`` with gmin at 1e-15 S
+       the operating point was false (5.8 uA into the supply); gmin is now
+       1e-14 S and the balance check refuses such a point.

@@ -60,6 +60,10 @@ class ChainParams:
     stages = h.Param(dtype=int, desc="doubler stages in series")
 
 
+# Parameters that each instance keeps in the netlist, by cell and instance name
+Kept = dict[tuple[str, str], dict[str, tuple[str, ...]]]
+
+
 @dataclass(frozen=True)
 class KitPackage:
     """The devices of one kit package and how their parameters reach the netlist."""
@@ -175,10 +179,10 @@ def kit_device(package: KitPackage, device: str, model: str) -> h.ExternalModule
     return module
 
 
-def pump_stage(params: StageParams) -> tuple[h.Module, dict[str, dict[str, tuple[str, ...]]]]:
+def pump_stage(params: StageParams) -> tuple[h.Module, Kept]:
     """The stage, and the parameters that each of its instances keeps in the netlist."""
     package = kit_package(params.kit)
-    kept: dict[str, dict[str, tuple[str, ...]]] = {}
+    kept: Kept = {}
     stage = h.Module(name=params.cell)
 
     # Ports and plate nodes
@@ -202,14 +206,14 @@ def pump_stage(params: StageParams) -> tuple[h.Module, dict[str, dict[str, tuple
     for name, device, device_params, names, drain, gate, source in pairs:
         call = device(device_params)(d=net[drain], g=net[gate], s=net[source], b=net[source])
         stage.add(call, name=name)
-        kept[name] = names
+        kept[params.cell, name] = names
 
     # Capacitors, top plate first
     mim = kit_device(package, params.mim.device, params.mim.model)
     mim_params, mim_kept = package.capacitor(params.mim, params.raw)
     for name, top, bottom in (("C1", "a", "phi1"), ("C2", "b", "phi2")):
         stage.add(mim(mim_params)(p=net[top], n=net[bottom]), name=name)
-        kept[name] = mim_kept
+        kept[params.cell, name] = mim_kept
     return stage, kept
 
 
@@ -238,12 +242,102 @@ def pump_chain(params: ChainParams) -> h.Module:
     return chain
 
 
-def mend(package: Any, kept_by_instance: dict[str, dict[str, tuple[str, ...]]]) -> list[str]:
+def instance_name(item: dict[str, Any]) -> str:
+    """The name to give Hdl21, which writes every instance with an x in front of it.
+
+    A sub-cell instance comes named as the templates write it (XS4), so its own X is taken off to give the
+    same xS4 and the same ngspice node paths.
+    """
+    name = item["name"]
+    if "cell" not in item:
+        return name
+    if name[:1] not in ("X", "x") or len(name) < 2:
+        raise GeneratorError(f"sub-cell instance {name} does not begin with X")
+    return name[1:]
+
+
+def pump_cell(cell: dict[str, Any], package: KitPackage, built: dict[str, h.Module], raw: bool,
+              kept: Kept) -> h.Module:
+    """One cell of the pump, from its devices and the cells built before it."""
+    name = cell["name"]
+    module = h.Module(name=name)
+
+    # Ports, then every other node as a signal
+    ports = list(cell["ports"])
+    for port in ports:
+        module.add(h.Port(name=port))
+    for item in cell["instances"]:
+        for node in item["nodes"]:
+            if node not in ports and node not in module.signals:
+                module.add(h.Signal(name=node))
+    net = module.ports | module.signals
+
+    for item in cell["instances"]:
+        nodes = [net[node] for node in item["nodes"]]
+        label = f"cell {name}, instance {item['name']}"
+        written = instance_name(item)
+
+        # Transistors, nodes drain, gate, source and body
+        if "mos" in item:
+            if len(nodes) != 4:
+                raise GeneratorError(f"{label}: a transistor needs 4 nodes, not {len(nodes)}")
+            size = mos_size(item["mos"])
+            device = kit_device(package, size.device, size.model)
+            params, names = package.transistor(size, raw)
+            call = device(params)(d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3])
+
+        # Capacitors, top plate first
+        elif "mim" in item:
+            if len(nodes) != 2:
+                raise GeneratorError(f"{label}: a capacitor needs 2 nodes, not {len(nodes)}")
+            size = mim_size(item["mim"])
+            device = kit_device(package, size.device, size.model)
+            params, names = package.capacitor(size, raw)
+            call = device(params)(p=nodes[0], n=nodes[1])
+
+        # Sub-cells, connected port by port
+        elif "cell" in item:
+            child = built.get(item["cell"])
+            if child is None:
+                raise GeneratorError(f"{label}: cell {item['cell']} is not built before it")
+            child_ports = list(child.ports)
+            if len(nodes) != len(child_ports):
+                raise GeneratorError(f"{label}: {len(nodes)} nodes for the {len(child_ports)} ports "
+                                     f"of {item['cell']}")
+            call = child()(**dict(zip(child_ports, nodes)))
+            names = None
+        else:
+            raise GeneratorError(f"{label}: neither a transistor, a capacitor nor a sub-cell")
+
+        module.add(call, name=written)
+        if names is not None:
+            kept[name, written] = names
+    return module
+
+
+def charge_pump(kit: str, pump: dict[str, Any], raw: bool) -> tuple[list[h.Module], Kept]:
+    """Every cell of the whole pump, leaf cells first, each one built from the request alone."""
+    package = kit_package(kit)
+    built: dict[str, h.Module] = {}
+    kept: Kept = {}
+    modules = []
+    for cell in pump["cells"]:
+        if cell["name"] in built:
+            raise GeneratorError(f"cell {cell['name']} is defined twice")
+        built[cell["name"]] = pump_cell(cell, package, built, raw, kept)
+        modules.append(built[cell["name"]])
+    return modules, kept
+
+
+def mend(package: Any, kept_by_instance: Kept) -> list[str]:
     """Keep only the parameters the netlist carries, under the names LVS and ngspice read."""
     mends: list[str] = []
     for module in package.modules:
+        # Take the cell name as the netlister writes it, because Hdl21 qualifies it with the Python module
+        # that built it
+        cell = module.name.split(".")[-1]
         for instance in module.instances:
-            kept = kept_by_instance.get(instance.name)
+            kept = kept_by_instance.get((cell, instance.name))
             if kept is None:
                 continue
             parameters = list(instance.parameters)
@@ -270,8 +364,7 @@ def mend(package: Any, kept_by_instance: dict[str, dict[str, tuple[str, ...]]]) 
     return list(dict.fromkeys(mends))
 
 
-def spice_text(modules: list[h.Module], kept: dict[str, dict[str, tuple[str, ...]]],
-               raw: bool) -> tuple[str, list[str]]:
+def spice_text(modules: list[h.Module], kept: Kept, raw: bool) -> tuple[str, list[str]]:
     package = h.to_proto(modules)
     mends = [] if raw else mend(package, kept)
     buffer = io.StringIO()
@@ -289,18 +382,21 @@ def mos_size(data: dict[str, Any]) -> MosSize:
                    fingers=data["fingers"])
 
 
+def mim_size(data: dict[str, Any]) -> MimSize:
+    return MimSize(device=data["device"], model=data["model"], unit=data["unit_um"], count=data["count"])
+
+
 def generate(job: dict[str, Any]) -> dict[str, Any]:
     raw = bool(job.get("raw"))
     answer: dict[str, Any] = {"mends": []}
     if job.get("stage") is not None:
         stage = job["stage"]
-        mim = stage["mim"]
         params = StageParams(
             kit=job["kit"],
             cell=stage["cell"],
             nmos=mos_size(stage["nmos"]),
             pmos=mos_size(stage["pmos"]),
-            mim=MimSize(device=mim["device"], model=mim["model"], unit=mim["unit_um"], count=mim["count"]),
+            mim=mim_size(stage["mim"]),
             raw=raw,
         )
         stage_module, kept = pump_stage(params)
@@ -310,6 +406,11 @@ def generate(job: dict[str, Any]) -> dict[str, Any]:
         modules = [pump_chain(ChainParams(stages=n)) for n in range(1, job["chain"]["stages"] + 1)]
         answer["chain"], mends = spice_text(modules, {}, raw)
         answer["mends"] += mends
+    if job.get("pump") is not None:
+        modules, kept = charge_pump(job["kit"], job["pump"], raw)
+        answer["pump"], mends = spice_text(modules, kept, raw)
+        answer["mends"] += [] if raw else [*kit_package(job["kit"]).notes, *mends]
+    answer["mends"] = list(dict.fromkeys(answer["mends"]))
     return answer
 
 

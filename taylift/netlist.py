@@ -22,7 +22,7 @@ HDL21_SCRIPT = Path(__file__).with_name("hdl21_netlist.py")
 HDL21_PYTHON = Path(".venv-hdl21/bin/python")
 HDL21_TIMEOUT = 300
 JINJA2 = "the Jinja2 templates"
-PARTS = ("stage", "chain")
+PARTS = ("stage", "chain", "pump")
 
 # Finger parameter of each kit's transistor models
 FINGERS = {"sky130": "nf", "ihp-sg13g2": "ng"}
@@ -54,6 +54,7 @@ class Job:
     sizes_path: Path
     stage: StageSizes
     stages: int | None
+    circuit: Any = None
 
     @property
     def kit(self) -> str:
@@ -95,9 +96,14 @@ def read_job(sizes_path: Path, parts: tuple[str, ...]) -> Job:
         stage = read_sizes(sizes_path)
     if stage.kit.name not in FINGERS:
         raise TayliftError(f"{sizes_path}: kit {stage.kit.name} has no finger parameter in the netlist table")
-    if "chain" in parts and pump is None:
-        raise TayliftError(f"{sizes_path}: a chain needs the stage count, which only a charge_pump.json holds")
-    return Job(sizes_path, stage, pump.stages if pump is not None else None)
+    if ("chain" in parts or "pump" in parts) and pump is None:
+        raise TayliftError(f"{sizes_path}: a chain or pump needs the stage count, which only a charge_pump.json holds")
+    circuit = None
+    if "pump" in parts:
+        from taylift.pump_netlist import read_circuit_sizes
+
+        circuit = read_circuit_sizes(sizes_path)
+    return Job(sizes_path, stage, pump.stages if pump is not None else None, circuit)
 
 
 # Jinja2 templates
@@ -138,6 +144,10 @@ def jinja_bodies(job: Job, parts: tuple[str, ...]) -> dict[str, str]:
     if "chain" in parts:
         assert job.stages is not None
         bodies["chain"] = chain_body(job.stages)
+    if "pump" in parts:
+        from taylift.pump_netlist import pump_body
+
+        bodies["pump"] = pump_body(job.circuit)
     return bodies
 
 
@@ -159,7 +169,7 @@ def transistor_request(device: Transistor) -> dict[str, Any]:
 
 def hdl21_request(job: Job, parts: tuple[str, ...], raw: bool = False) -> dict[str, Any]:
     """One job for the generators; raw keeps the kit package's own units and parameters."""
-    request: dict[str, Any] = {"kit": job.kit, "raw": raw, "stage": None, "chain": None}
+    request: dict[str, Any] = {"kit": job.kit, "raw": raw, "stage": None, "chain": None, "pump": None}
     if "stage" in parts:
         sizes = job.stage
         request["stage"] = {
@@ -171,6 +181,10 @@ def hdl21_request(job: Job, parts: tuple[str, ...], raw: bool = False) -> dict[s
         }
     if "chain" in parts:
         request["chain"] = {"stages": job.stages}
+    if "pump" in parts:
+        from taylift.pump_netlist import pump_request
+
+        request["pump"] = pump_request(job.circuit)
     return request
 
 
@@ -202,7 +216,7 @@ def run_hdl21(python: Path, jobs: list[dict[str, Any]]) -> dict[str, Any]:
     if not isinstance(results, list) or len(results) != len(jobs) or not isinstance(versions, dict):
         raise Hdl21Unavailable("the generator's answer lacks its versions or one result per job")
     for result, job in zip(results, jobs):
-        parts = [part for part in PARTS if job[part] is not None]
+        parts = [part for part in PARTS if job.get(part) is not None]
         if not isinstance(result, dict) or any(not isinstance(result.get(part), str) for part in parts):
             raise Hdl21Unavailable(f"the generator's answer lacks a {' or '.join(parts)} netlist")
         mends = result.get("mends")
@@ -379,7 +393,7 @@ def write_text(output: Path, text: str) -> Path:
 
 
 def netlist_command(arguments: argparse.Namespace) -> int:
-    parts = PARTS if arguments.write == "both" else (arguments.write,)
+    parts = ("stage", "chain") if arguments.write == "both" else (arguments.write,)
     job = read_job(arguments.sizes, parts)
     netlists = make_netlists(job, parts, arguments.hdl21_python, arguments.generator)
 
@@ -393,7 +407,8 @@ def netlist_command(arguments: argparse.Namespace) -> int:
 
     folder = Path(arguments.sizes).parent
     outputs = {"stage": arguments.output or folder / "pump_stage.spice",
-               "chain": arguments.chain_output or folder / "pump_chain.spice"}
+               "chain": arguments.chain_output or folder / "pump_chain.spice",
+               "pump": arguments.pump_output or folder / "charge_pump.spice"}
     for part in parts:
         written = write_text(outputs[part], header(job.sizes_path, netlists.generator) + netlists.bodies[part])
         report(f"netlist: wrote {written}")
@@ -403,11 +418,13 @@ def netlist_command(arguments: argparse.Namespace) -> int:
 def register(commands: argparse._SubParsersAction) -> None:
     netlist = commands.add_parser("netlist", help="write the stage and chain netlists from the sizes")
     netlist.add_argument("sizes", type=Path, help="sizes JSON, design/KIT/charge_pump.json or a pump_stage.json")
-    netlist.add_argument("--write", choices=("stage", "chain", "both"), default="stage",
-                         help="what to write (default stage; a chain needs a charge_pump.json)")
+    netlist.add_argument("--write", choices=("stage", "chain", "both", "pump"), default="stage",
+                         help="what to write (default stage; a chain or the whole pump needs a charge_pump.json)")
     netlist.add_argument("-o", "--output", type=Path, help="stage netlist (default pump_stage.spice beside the sizes)")
     netlist.add_argument("--chain-output", type=Path,
                          help="chain netlist (default pump_chain.spice beside the sizes)")
+    netlist.add_argument("--pump-output", type=Path,
+                         help="whole-pump netlist (default charge_pump.spice beside the sizes)")
     netlist.add_argument("--hdl21-python", type=Path, default=HDL21_PYTHON,
                          help=f"python of the Hdl21 venv (default {HDL21_PYTHON})")
     netlist.add_argument("--generator", choices=("hdl21", "jinja2"), default="hdl21",

@@ -345,7 +345,7 @@ def predict(design: PumpDesign, operating: Operating, corner: CornerData | None 
     taps = [vdd + k * (step - tap_drop) for k in range(1, active)]
     taps.append((taps[-1] if taps else vdd) + step - top_drop)
     if active < design.stages:
-        taps[-1] -= load * operating.bypass_ohms
+        taps = [tap - load * operating.bypass_ohms for tap in taps]
     output_ohms = active * stage_ohms + (operating.bypass_ohms if active < design.stages else 0.0)
 
     # Supply current by cause

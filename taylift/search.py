@@ -523,6 +523,14 @@ def sizes_object(sizes: PumpSizes) -> dict[str, Any]:
     }
 
 
+def kept_groups(path: Path, searched: dict[str, Any]) -> dict[str, Any]:
+    """The groups of the present sizes file that the search does not choose (logic, bypass, discharge and the like)."""
+    if not path.is_file():
+        return {}
+    present = read_object(path)
+    return {key: value for key, value in present.items() if key not in searched and key != "search"}
+
+
 def search_object(checks: list[Check], margins: dict[str, Margin], area: float, trial: int, settings: dict[str, Any],
                   digest: str, notes: list[str], startup: dict[str, Any] | str) -> dict[str, Any]:
     rows = []
@@ -685,6 +693,7 @@ def size_command(arguments: argparse.Namespace) -> int:
         startup = run_startup_check(setup, sizes, inputs.design, arguments.run_dir, say)
 
     data = sizes_object(sizes)
+    data.update(kept_groups(inputs.sizes, data))
     data["search"] = search_object(checks, setup.margins, candidate.area_um2, trial, settings, digest, notes, startup)
     write_text(inputs.sizes, json_text(data) + "\n")
     read_pump_sizes(inputs.sizes)

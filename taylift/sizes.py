@@ -204,3 +204,10 @@ def read_pump_sizes(path: Path) -> PumpSizes:
     )
 
 
+
+
+# Readers for the other modules' groups of the sizes file
+read_transistor = _transistor
+read_group = _group
+read_size = _size
+read_count = _count

@@ -9,8 +9,7 @@ import pytest
 from taylift.cli import main
 from taylift.errors import TayliftError
 from taylift.kits import SignoffCorner, corner_lines, mim_unit_farads
-from taylift.netlist import (PARTS, chain_body, differences, junctions, parse_number, read_job, read_netlist,
-                             render_stage)
+from taylift.netlist import chain_body, differences, junctions, parse_number, read_job, read_netlist, render_stage
 from taylift.ngspice import echoed_number, prepare_run, run_deck
 from taylift.devices import read_devices
 from taylift.sizes import Transistor, read_pump_sizes, read_sizes
@@ -126,14 +125,24 @@ def test_chain_of_four() -> None:
 
 
 def test_chain_follows_stage_count(cases: Path) -> None:
-    job = read_job(cases / "netlist_pump_sg13g2.json", PARTS)
+    job = read_job(cases / "netlist_pump_sg13g2.json", ("stage", "chain"))
     assert job.stages == 2
     assert list(read_netlist(chain_body(job.stages), "chain")) == ["pump_chain_n1", "pump_chain_n2"]
 
 
-def test_chain_needs_pump_sizes(cases: Path) -> None:
-    with pytest.raises(TayliftError, match="chain needs the stage count"):
-        read_job(cases / "netlist_stage_sky130.json", ("chain",))
+@pytest.mark.parametrize("part", ["chain", "pump"])
+def test_chain_needs_pump_sizes(cases: Path, part: str) -> None:
+    with pytest.raises(TayliftError, match="a chain or pump needs the stage count"):
+        read_job(cases / "netlist_stage_sky130.json", (part,))
+
+
+def test_pump_is_not_in_both(cases: Path, tmp_path: Path, capsys) -> None:
+    stage, chain = tmp_path / "pump_stage.spice", tmp_path / "pump_chain.spice"
+    status, lines, _ = run_netlist([str(cases / "netlist_pump_sg13g2.json"), "--write", "both", "-o", str(stage),
+                                    "--chain-output", str(chain), "--pump-output", str(tmp_path / "charge_pump.spice"),
+                                    "--generator", "jinja2"], capsys)
+    assert status == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["pump_chain.spice", "pump_stage.spice"]
 
 
 @pytest.mark.parametrize(
@@ -254,6 +263,32 @@ XC1 a out cap w=30u l=30u mf=4 m=4
 )
 def test_differences(changed: str, found: list[str]) -> None:
     expected, actual = read_netlist(STAGE, "expected"), read_netlist(changed, "actual")
+    print(differences(expected, actual))
+    assert differences(expected, actual) == found
+
+
+# Sub-cell instances, as the whole pump has them
+TOP = """.subckt top vdd vss clk
+XCG clk run clk_n vdd vss cp_nand2
+XS4 out_3 vout pa_4 pb_4 vss pump_stage
+.ends top
+"""
+
+
+@pytest.mark.parametrize(
+    "changed, found",
+    [
+        (TOP, []),
+        (TOP.replace("XS4 out_3 vout", "xS4\n+ out_3 vout"), []),
+        (TOP.replace("pa_4 pb_4", "pb_4 pa_4"),
+         ["top xs4: nets out_3 vout pb_4 pa_4 vss, not out_3 vout pa_4 pb_4 vss"]),
+        (TOP.replace("vss cp_nand2", "vss cp_nor2"), ["top xcg: model cp_nor2, not cp_nand2"]),
+        (TOP.replace("vss cp_nand2", "cp_nand2"), ["top xcg: nets clk run clk_n vdd, not clk run clk_n vdd vss"]),
+        (TOP.replace("XS4", "XXS4"), ["top xs4: missing", "top xxs4: extra"]),
+    ],
+)
+def test_subcell_differences(changed: str, found: list[str]) -> None:
+    expected, actual = read_netlist(TOP, "expected"), read_netlist(changed, "actual")
     print(differences(expected, actual))
     assert differences(expected, actual) == found
 

@@ -1,0 +1,64 @@
+{{ title }}
+
+* Tighten reltol from the default 1e-3, which lets v(vout) wander by millivolts and hides a drift of 0.1 mV per cycle
+.options reltol={{ reltol | spice }}
+
+* Raise the operating point's Newton iteration limit from 100 to 1000, which the precharged pump needed at a
+* tighter reltol
+.options itl1=1000
+
+{% include "bench_sources.spice.j2" %}
+
+* Set the count with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
+* stopped until the detector reports them discharged
+{% for node, value in latch %}
+.ic v({{ node }})={{ value }}
+{% endfor %}
+
+* Precharge every node of the active stages at the model's settled value at tt. One deck serves every corner, and the
+* settling loop removes the difference. The operating point holds the bypassed taps at VDD.
+{% for node, value in precharge %}
+.ic v({{ node }})={{ value }}
+{% endfor %}
+
+.control
+set num_threads=1
+
+* Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
+* so that no figure comes from a run that did not happen
+optran 1 1 1 0 1u 0
+set strict_errorhandling
+{% include "settle_loop.control.j2" %}
+* Figures of the last whole cycle
+let last_start = (cycles - 1) * period
+let last_stop = cycles * period
+meas tran ripple_pp pp v({{ output }}) from=$&last_start to=$&last_stop
+let ripple_mv = 1e3 * ripple_pp
+{% if efficiency %}
+
+{% include "bench_efficiency.spice.j2" %}
+{% endif %}
+
+{% include "bench_count.spice.j2" %}
+
+* Find the largest voltage between two terminals of any MOS, against a rating of {{ rating }} V
+let vmax_v = 0
+set vmax_at = "none"
+{% include "bench_vmax.spice.j2" %}
+
+* Print the figures, settled or not, for the count that the bench stands for
+if count_errors eq 0
+  echo vout = $&mean_now
+  echo ripple_mv = $&ripple_mv
+  echo drift_uv = $&drift_uv
+  echo cycles = $&cycles
+{% if efficiency %}
+  echo efficiency = $&efficiency_percent
+{% endif %}
+else
+  echo figures not printed: the latch or decoder left N={{ count.stages }}
+end
+echo vmax_v = $&vmax_v
+echo vmax_at $vmax_at
+.endc
+.end

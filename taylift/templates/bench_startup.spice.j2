@@ -1,0 +1,85 @@
+{{ title }}
+
+* Tighten reltol for the settling run from the default 1e-3, which hides a drift of 0.1 mV per cycle
+.options reltol={{ reltol | spice }}
+
+* Raise the operating point's Newton iteration limit from 100 to 1000, which the precharged pump needed at a
+* tighter reltol
+.options itl1=1000
+
+{% include "bench_sources.spice.j2" %}
+
+* Set the count with .ic on the latch for both runs
+{% for node, value in latch %}
+.ic v({{ node }})={{ value }}
+{% endfor %}
+
+* Precharge every pump node at the model's settled value at tt for the settling run. The start-up run sets
+* precharge to 0 with alterparam and reset, so that it starts from every pump node at 0 V.
+.param precharge=1
+{% for node, value in precharge %}
+.ic v({{ node }})={{ value }}
+{% endfor %}
+
+.control
+set num_threads=1
+
+* Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
+* so that no figure comes from a run that did not happen
+optran 1 1 1 0 1u 0
+set strict_errorhandling
+
+* Settle from the precharge for the settled output
+{% include "settle_loop.control.j2" %}
+* Take the crossing target from the settled output
+let target = {{ rise_share }} * mean_now
+set settling_plot = $curplot
+set target_volts = $&target
+echo progress: settled at $&mean_now V after $&cycles cycles in $settling_plot, drift $&drift_uv uV per cycle, target $&target V
+
+* Start again from 0 V and stop at the crossing, which needs only a few mV of accuracy
+delete all
+alterparam precharge=0
+reset
+optran 1 1 1 0 1u 0
+option reltol={{ startup_reltol | spice }}
+stop when v({{ output }}) > $target_volts
+tran {{ step | spice }} {{ startup_stop | spice }}
+set startup_plot = $curplot
+echo progress: start-up run in $startup_plot
+
+* Check the count and find the largest voltage between two terminals of any MOS over both runs, against a rating
+* of {{ rating }} V
+set errors_text = 0
+set vmax_text = 0
+set vmax_at = "none"
+foreach run_plot $settling_plot $startup_plot
+setplot $run_plot
+{% include "bench_count.spice.j2" %}
+let count_errors = count_errors + $errors_text
+set errors_text = $&count_errors
+let vmax_v = $vmax_text
+{% include "bench_vmax.spice.j2" %}
+set vmax_text = $&vmax_v
+end
+setplot $startup_plot
+
+* Print the rise time from the first clock edge, for a crossing within the cycle limit and with the count held
+let target = $target_volts
+let reached = vecmax(v({{ output }}))
+let count_errors = $errors_text
+if reached < target
+  echo rise_us not printed: {{ output }} reached only $&reached V of the $&target V target in {{ startup_limit }} cycles
+else
+  if count_errors eq 0
+    meas tran crossing when v({{ output }})=$&target rise=1
+    let rise_us = 1e6 * (crossing - {{ clock_delay | number }})
+    echo rise_us = $&rise_us
+  else
+    echo rise_us not printed: the latch or decoder left N={{ count.stages }}
+  end
+end
+echo vmax_v = $vmax_text
+echo vmax_at $vmax_at
+.endc
+.end

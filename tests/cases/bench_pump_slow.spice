@@ -1,0 +1,46 @@
+* Hand-made charge_pump whose output source sits behind 30 MOhm, so that 1 uA pulls the output down and it never
+* rises to 90 % of where it settles.
+.subckt bench_stage in out
+ra a in 1meg
+rb b out 1meg
+.ends
+
+.subckt charge_pump vdd vss clk n1 n0 dis vout
+* Count latch, decoder and hold
+blat1 lat_1 0 v=v(n1)
+blat0 lat_0 0 v=v(n0)
+bcnt1 cnt_1 0 v=v(n1)
+bcnt0 cnt_0 0 v=v(n0)
+bbyp1 byp_1 0 v=v(vdd) - v(n1) * v(n0) / v(vdd)
+bbyp2 byp_2 0 v=v(vdd) - v(n1)
+bbyp3 byp_3 0 v=(v(vdd) - v(n1)) * (v(vdd) - v(n0)) / v(vdd)
+rhold hold vss 1meg
+rholdb hold_b vdd 1meg
+bidle vdd vss i=1e-9 * (1 + (v(n1) + v(n0)) / v(vdd))
+
+* Output and the load it draws from vdd
+bout vss vout i=(5.7 - v(vout)) / 30meg
+bin vdd vss i=5 * (5.7 - v(vout)) / 30meg
+
+* Taps, plates, bypass and discharge gates
+rout1 out_1 vdd 1meg
+rout2 out_2 vdd 1meg
+rout3 out_3 vdd 1meg
+xs1 vdd out_1 bench_stage
+xs2 out_1 out_2 bench_stage
+xs3 out_2 out_3 bench_stage
+xs4 out_3 vout bench_stage
+rg1 g_1 vss 1meg
+rg2 g_2 vss 1meg
+rg3 g_3 vss 1meg
+rh1 h_1 vdd 1meg
+rh2 h_2 vdd 1meg
+rh3 h_3 vdd 1meg
+rh4 h_4 vdd 1meg
+rc1 c_1 vdd 1meg
+rc2 c_2 vdd 1meg
+rc3 c_3 vdd 1meg
+rc4 c_4 vdd 1meg
+
+Xmout vout vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends charge_pump

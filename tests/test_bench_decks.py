@@ -1,0 +1,388 @@
+"""Sign-off deck tests."""
+
+import argparse
+import re
+import subprocess
+from collections.abc import Callable
+from pathlib import Path
+
+import pytest
+
+from taylift.bench_decks import (Count, Pair, benches_command, netlist_cells, precharge_nodes, pump_devices,
+                                 read_pump_netlist, render_decks, render_idle, render_settled, render_startup,
+                                 settled_taps)
+from taylift.devices import read_devices
+from taylift.errors import TayliftError
+from taylift.kits import find_kit
+from taylift.render import render
+from taylift.sizes import read_pump_sizes
+
+SKY130 = find_kit("sky130")
+
+
+def simulate(folder: Path, name: str, text: str) -> str:
+    """Run a deck without the kit's models and return its output, printing the lines the deck echoes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / name).write_text(text)
+    finished = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = finished.stdout + finished.stderr
+    for line in output.splitlines():
+        if re.match(r"\w+ = |progress:|count check|vmax_at|.* not printed", line):
+            print(line)
+    return output
+
+
+def figures(output: str) -> dict[str, float]:
+    """The lines 'name = number' of a run, the last of each name."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", output)}
+
+
+def wrapped(deck: str, *includes: Path) -> str:
+    """A generated deck with the supply parameter and the cells that signoff would add."""
+    title, rest = deck.split("\n", 1)
+    lines = [title, ".param vdd=1.2", *(f".include {path}" for path in includes)]
+    return "\n".join(lines) + "\n" + rest
+
+
+@pytest.fixture
+def sizes(design: Path):
+    return read_pump_sizes(design / "charge_pump.json")
+
+
+@pytest.fixture
+def devices(design: Path):
+    return read_devices(design / "devices.json")
+
+
+# Flattening
+def test_devices_of_the_flattened_pump(cases: Path) -> None:
+    devices = pump_devices(netlist_cells([cases / "bench_vmax_known.spice"]), SKY130)
+    for device in devices:
+        print(device)
+    assert [device.name for device in devices] == ["xdut.xa.xm1", "xdut.xm2", "xdut.xm3"]
+    assert devices[0].nodes == ("xdut.high", "xdut.mid", "vss", "vss")
+    assert devices[2].nodes == ("vout", "clk", "0", "0")
+
+
+def test_pairs_are_distinct_and_named_after_the_first_device(cases: Path) -> None:
+    pairs = read_pump_netlist([cases / "bench_vmax_known.spice"], SKY130)
+    for pair in pairs:
+        print(pair.label, "|", pair.difference)
+    labels = [pair.label for pair in pairs]
+    assert labels[:3] == ["xdut.xa.xm1 drain-gate, xdut.high to xdut.mid", "xdut.xa.xm1 drain-source, xdut.high to vss",
+                          "xdut.xa.xm1 gate-source, xdut.mid to vss"]
+
+    # xm2 repeats the high and mid pair and ties source to body, and xm3 ties source and body to ground
+    assert sum("xdut.high to xdut.mid" in label or "xdut.mid to xdut.high" in label for label in labels) == 1
+    assert len(pairs) == 3 + 2 + 3
+    assert Pair("d", "drain-source", "vout", "0").difference == "v(vout)"
+    assert Pair("d", "gate-source", "0", "clk").difference == "v(clk)"
+
+
+@pytest.mark.parametrize("name, words", [
+    ("bench_unresolved.spice", "xdut.xq1 names mystery_fet, which is neither a cell of the netlists nor a sky130 "
+                               "device"),
+    ("bench_mos_element.spice", "element M1 is neither an instance nor a source or passive"),
+    ("bench_three_nets.spice", "xdut.xm1 (sky130_fd_pr__nfet_01v8) has 3 nets"),
+    ("bench_other_ports.spice", "charge_pump has ports vdd vss clk n0 n1 dis vout"),
+])
+def test_unresolvable_netlists_fail(cases: Path, name: str, words: str) -> None:
+    with pytest.raises(TayliftError) as caught:
+        read_pump_netlist([cases / name], SKY130)
+    message = str(caught.value)
+    print(message)
+    assert "\n" not in message and message.startswith(str(cases / name))
+    assert words in message
+
+
+def test_cells_from_a_second_netlist(cases: Path) -> None:
+    paths = [cases / "bench_split_pump.spice", cases / "bench_split_stage.spice"]
+    devices = pump_devices(netlist_cells(paths), SKY130)
+    print(devices)
+    assert [(device.name, device.nodes) for device in devices] == [
+        ("xdut.xs4.xmn1", ("xdut.xs4.a", "clk", "vdd", "vdd"))]
+    with pytest.raises(TayliftError, match="xdut.xs4 names bench_split_stage, which is neither a cell of the netlists"):
+        read_pump_netlist(paths[:1], SKY130)
+    with pytest.raises(TayliftError, match="subcircuit bench_split_stage is in .*bench_split_stage.spice as well"):
+        read_pump_netlist([*paths, paths[1]], SKY130)
+
+
+def test_missing_netlist_fails(tmp_path: Path) -> None:
+    with pytest.raises(TayliftError, match="cannot read the pump netlist"):
+        read_pump_netlist([tmp_path / "nowhere.spice"], SKY130)
+
+
+def test_garbled_sizes_fail(cases: Path, tmp_path: Path, fails_in_one_line: Callable) -> None:
+    def command(path: Path) -> int:
+        return benches_command(argparse.Namespace(sizes=path, netlist=[cases / "bench_pump.spice"], devices=None,
+                                                  output=tmp_path))
+
+    fails_in_one_line(command, cases / "bench_garbled_sizes.json", ["not JSON"])
+    assert not list(tmp_path.iterdir())
+
+
+# Counts and precharge
+def test_counts_and_their_rails() -> None:
+    levels = {stages: dict(Count(stages).levels()) for stages in (4, 3, 2, 1)}
+    print(levels)
+    assert [Count(stages).bits for stages in (4, 3, 2, 1)] == [(1, 1), (1, 0), (0, 1), (0, 0)]
+    bypass = {stages: [levels[stages][f"xdut.byp_{k}"] for k in (1, 2, 3)] for stages in levels}
+    assert bypass == {4: [0, 0, 0], 3: [1, 0, 0], 2: [1, 1, 0], 1: [1, 1, 1]}
+    assert all(levels[stages]["xdut.hold"] == 0 for stages in levels)
+
+
+def test_precharge_of_two_stages() -> None:
+    nodes = dict(precharge_nodes(2, (2.3, 3.4)))
+    print(nodes)
+    assert nodes == {
+        "xdut.out_3": 2.3, "xdut.xs3.a": None, "xdut.xs3.b": 2.3, "xdut.g_3": 2.3, "xdut.h_3": 2.3, "xdut.c_3": 2.3,
+        "vout": 3.4, "xdut.xs4.a": 2.3, "xdut.xs4.b": 3.4, "xdut.h_4": 3.4, "xdut.c_4": 3.4,
+    }
+    with pytest.raises(TayliftError, match="1 tap values for 2 active stages"):
+        precharge_nodes(2, (2.3,))
+
+
+def test_precharge_of_four_stages() -> None:
+    nodes = dict(precharge_nodes(4, (2.3, 3.4, 4.5, 5.6)))
+    print(nodes)
+    assert len(nodes) == 4 * 5 + 3
+    assert nodes["xdut.xs1.a"] is None and nodes["xdut.xs1.b"] == 2.3 and nodes["xdut.g_1"] == 2.3
+    assert nodes["xdut.xs4.a"] == 4.5 and nodes["vout"] == 5.6 and nodes["xdut.c_4"] == 5.6
+
+
+# Rendered decks
+def test_rendered_decks(cases: Path, sizes, devices) -> None:
+    netlist = cases / "bench_pump.spice"
+    decks = render_decks(sizes, devices, [netlist], read_pump_netlist([netlist], SKY130))
+    assert list(decks) == ["n4", "n3", "n2", "n1", "startup", "idle"]
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        print(name, lines[0])
+        assert lines[0].startswith(f"* {name}: ") and "taylift benches" in lines[0]
+        assert "charge_pump.json" in lines[0] and "bench_pump.spice" in lines[0]
+        assert "xdut vdd vss clk n1 n0 dis vout charge_pump" in lines
+        assert "vvdd vdd 0 dc {vdd}" in lines and "set num_threads=1" in lines and lines[-1] == ".end"
+        assert not [line for line in lines if re.match(r"(?i)\.(lib|include|temp)\b", line)]
+
+    # Settled benches: clock, load, count and precharge at the model's taps
+    n3 = decks["n3"].splitlines()
+    taps = settled_taps(sizes, devices, 3)
+    print(taps)
+    assert "vclk clk 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)" in n3
+    assert "iload vout 0 dc 1u" in n3 and "cload vout 0 100p" in n3 and ".options reltol=100u" in n3
+    assert "vn1 n1 0 dc {vdd}" in n3 and "vn0 n0 0 dc 0" in n3
+    assert ".ic v(xdut.lat_1)={vdd}" in n3 and ".ic v(xdut.lat_0)=0" in n3 and ".ic v(xdut.hold)=0" in n3
+    assert ".ic v(xdut.xs2.a)={vdd}" in n3
+    assert not [line for line in n3 if line.startswith(".ic") and ("g_1" in line or "out_1" in line)]
+    assert f".ic v(xdut.out_2)={taps[0]:.4f}" in n3 and f".ic v(vout)={taps[2]:.4f}" in n3
+    assert "let limit = 300" in n3 and "  echo drift_uv = $&drift_uv" in n3
+    assert "efficiency" not in decks["n3"] and "  echo efficiency = $&efficiency_percent" in decks["n4"].splitlines()
+
+    # Start-up: precharge scaled by a parameter, crossing at 90 % of the settled output
+    startup = decks["startup"].splitlines()
+    assert ".param precharge=1" in startup and "alterparam precharge=0" in startup
+    assert f".ic v(vout)={{precharge * {settled_taps(sizes, devices, 4)[3]:.4f}}}" in startup
+    assert "let target = 0.9 * mean_now" in startup and "stop when v(vout) > $target_volts" in startup
+    assert "tran 10n 300.5u" in startup and "option reltol=100u" in startup
+
+    # Idle: gmin, nodeset of the count and of the pump at VDD, both counts
+    idle = decks["idle"].splitlines()
+    assert ".options gmin=1e-14" in idle and "vclk clk 0 dc 0" in idle and "iload" not in decks["idle"]
+    assert ".param count_n1=1 count_n0=1 bypass_1=0 bypass_2=0 bypass_3=0" in idle
+    assert ".nodeset v(xdut.lat_1)={count_n1 * vdd}" in idle and ".nodeset v(xdut.g_2)={(1 - bypass_2) * vdd}" in idle
+    assert "alterparam bypass_3=1" in idle and idle.count("op") == 2
+
+
+def test_command_writes_every_deck(cases: Path, design: Path, tmp_path: Path) -> None:
+    status = benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
+                                                devices=None, output=tmp_path / "benches"))
+    written = sorted(path.name for path in (tmp_path / "benches").iterdir())
+    print(written)
+    assert status == 0
+    assert written == ["idle.sp", "n1.sp", "n2.sp", "n3.sp", "n4.sp", "startup.sp"]
+    assert (tmp_path / "benches" / "n2.sp").read_text().startswith("* n2: N=2 into 1 uA and 100 pF")
+
+
+def test_wrong_stage_count_fails(cases: Path, design: Path, devices, tmp_path: Path) -> None:
+    text = (design / "charge_pump.json").read_text().replace('"stages": 4', '"stages": 3')
+    (tmp_path / "charge_pump.json").write_text(text)
+    three = read_pump_sizes(tmp_path / "charge_pump.json")
+    with pytest.raises(TayliftError, match="written for 4 stages, not 3"):
+        render_decks(three, devices, [cases / "bench_pump.spice"], [])
+
+
+# Measures run in ngspice on hand-made circuits
+def efficiency_deck(start: float, stop: float) -> str:
+    block = render("bench_efficiency.spice.j2", efficiency_window=5, output="vout", load_amps=1e-6,
+                   load_farads=100e-12)
+    return "\n".join([
+        "* efficiency measure on made-up waveforms",
+        "vvdd vdd 0 dc 1.2",
+        "isupply vdd 0 dc 6u",
+        f"vvout vout 0 pwl(0 {start} 10u {stop})",
+        ".control",
+        "tran 10n 10.001u",
+        "let cycles = 10",
+        "let period = 1e-6",
+        block,
+        "echo efficiency = $&efficiency_percent",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# Over the last 5 of 10 cycles, 5 to 10 us, with vout ramping by 1 mV per cycle and 7.2 uW drawn. The run goes 1 ns
+# past the last cycle, as the settling loop does, so that the measure finds v(vout) at its end.
+#   rising 5.000 to 5.010 V: load 1 uA * 5.0075 V * 5 us                   = 25.0375 pJ
+#                            100 pF / 2 * (5.010^2 - 5.005^2)              =  2.50375 pJ
+#                            (25.0375 + 2.50375) / (7.2 uW * 5 us = 36 pJ) = 76.5035 %
+#   falling 5.010 to 5.000:  (1 uA * 5.0025 V * 5 us - 2.50125 pJ) / 36 pJ = 62.5313 %
+@pytest.mark.parametrize("start, stop, percent", [(5.0, 5.01, 76.5035), (5.01, 5.0, 62.5313)])
+def test_efficiency_with_known_drift(tmp_path: Path, start: float, stop: float, percent: float) -> None:
+    output = simulate(tmp_path, "efficiency.sp", efficiency_deck(start, stop))
+    found = figures(output)["efficiency"]
+    print(f"efficiency {found} %, hand calculation {percent} %")
+    assert found == pytest.approx(percent, abs=1e-3)
+
+
+def vmax_deck(netlist: Path, stand_ins: Path) -> str:
+    block = render("bench_vmax.spice.j2", pairs=read_pump_netlist([netlist], SKY130), rating=1.95, suffix="")
+    return "\n".join([
+        "* largest MOS voltage on a hand-made pump",
+        f".include {netlist}",
+        f".include {stand_ins}",
+        "vvdd vdd 0 dc 1.2",
+        "vvss vss 0 dc 0",
+        "vclk clk 0 dc 0",
+        "vvout vout 0 dc 0.5",
+        "rn1 n1 0 1meg",
+        "rn0 n0 0 1meg",
+        "rdis dis 0 1meg",
+        "xdut vdd vss clk n1 n0 dis vout charge_pump",
+        ".control",
+        "tran 10n 3u",
+        "let vmax_v = 0",
+        'set vmax_at = "none"',
+        block,
+        "echo vmax_v = $&vmax_v",
+        "echo vmax_at $vmax_at",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def test_vmax_finds_the_known_worst_pair(cases: Path, tmp_path: Path) -> None:
+    output = simulate(tmp_path, "vmax.sp", vmax_deck(cases / "bench_vmax_known.spice",
+                                                     cases / "bench_stand_in_devices.spice"))
+    assert figures(output)["vmax_v"] == pytest.approx(2.5, abs=1e-6)
+    assert "vmax_at xdut.xa.xm1 drain-source, xdut.high to vss" in output
+
+
+@pytest.mark.parametrize("name, device", [("bench_vmax_larger_first.spice", "xdut.xfirst"),
+                                          ("bench_vmax_larger_second.spice", "xdut.xsecond")])
+def test_vmax_picks_the_larger_of_two_violations(cases: Path, tmp_path: Path, name: str, device: str) -> None:
+    output = simulate(tmp_path, "vmax.sp", vmax_deck(cases / name, cases / "bench_stand_in_devices.spice"))
+    assert figures(output)["vmax_v"] == pytest.approx(2.6, abs=1e-6)
+    assert f"vmax_at {device} drain-gate" in output
+
+
+# Whole decks on the hand-made pump
+def test_settled_deck_runs_to_the_known_output(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump.spice"
+    deck = render_settled(sizes, [netlist], read_pump_netlist([netlist], SKY130), Count(4),
+                          settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "n4.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    found = figures(output)
+
+    # 5.7 V less 30 kOhm times 1 uA, drawn five times over from 1.2 V
+    assert found["vout"] == pytest.approx(5.67, abs=1e-3)
+    assert abs(found["drift_uv"]) <= 100 and 11 <= found["cycles"] < 300
+    assert found["efficiency"] == pytest.approx(100 * 5.67 / 6.0, abs=0.1)
+    assert found["ripple_mv"] < 1
+    assert found["vmax_v"] == pytest.approx(5.67, abs=0.05) and "vmax_at xdut.xmout drain-source" in output
+
+
+def test_settled_deck_withholds_figures_off_count(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump_stuck.spice"
+    deck = render_settled(sizes, [netlist], read_pump_netlist([netlist], SKY130), Count(4),
+                          settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "n4.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    assert "vout" not in figures(output) and "vmax_v" in figures(output)
+    assert "count check: xdut.byp_2 strays by 0.6 V from 0 V" in output
+
+
+def test_idle_deck_measures_both_counts(cases: Path, sizes, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump.spice"
+    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
+                                                   cases / "bench_stand_in_devices.spice"))
+    found = figures(output)
+
+    # 1 nA, and 1 nA more for each count bit
+    assert found["ivdd_n4_na"] == pytest.approx(3.0, abs=1e-3)
+    assert found["ivdd_n1_na"] == pytest.approx(1.0, abs=1e-3)
+    assert found["byp_3_n1_v"] == pytest.approx(1.2) and found["cnt_1_n4_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("name, reasons", [
+    ("bench_pump_stuck.spice", ["ivdd_n4_na not printed: the latch or decoder left N=4",
+                                "ivdd_n1_na not printed: the latch or decoder left N=1"]),
+    ("bench_pump_no_op.spice", ["ivdd_n4_na not printed: the operating point at N=4 did not converge",
+                                "ivdd_n1_na not printed: the operating point at N=1 did not converge"]),
+])
+def test_idle_deck_withholds_figures(cases: Path, sizes, tmp_path: Path, name: str, reasons: list[str]) -> None:
+    netlist = cases / name
+    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
+                                                   cases / "bench_stand_in_devices.spice"))
+    assert "ivdd_n4_na" not in figures(output) and "ivdd_n1_na" not in figures(output)
+    for reason in reasons:
+        assert reason in output
+
+
+@pytest.mark.parametrize("name, printed", [("bench_pump_ground_past.spice", False),
+                                           ("bench_pump_ground_inside.spice", True)])
+def test_balance_check_at_its_limit(cases: Path, sizes, tmp_path: Path, name: str, printed: bool) -> None:
+    netlist = cases / name
+    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
+                                                   cases / "bench_stand_in_devices.spice"))
+    found = figures(output)
+    assert ("ivdd_n4_na" in found) is printed and ("ivdd_n1_na" in found) is printed
+    if not printed:
+        assert "ivdd_n4_na not printed: the supply currents miss balance by" in output
+
+
+@pytest.mark.parametrize("name, printed", [("bench_pump_byp_past.spice", False), ("bench_pump_byp_inside.spice", True)])
+def test_rail_check_at_its_limit(cases: Path, sizes, tmp_path: Path, name: str, printed: bool) -> None:
+    netlist = cases / name
+    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
+                                                   cases / "bench_stand_in_devices.spice"))
+    found = figures(output)
+    assert ("ivdd_n4_na" in found) is printed and ("ivdd_n1_na" in found) is printed
+
+
+def test_startup_deck_times_the_known_rise(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump.spice"
+    deck = render_startup(sizes, [netlist], read_pump_netlist([netlist], SKY130), settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "startup.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    found = figures(output)
+
+    # From 0 V at t = 0 towards 5.67 V with 30 kOhm and 100 pF: 90 % at 3 us * ln 10, less the 0.5 us to the first edge
+    assert found["rise_us"] == pytest.approx(3 * 2.302585 - 0.5, abs=0.02)
+    assert found["vmax_v"] == pytest.approx(5.67, abs=0.05)
+
+
+def test_startup_deck_fails_past_the_cycle_limit(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump_slow.spice"
+    deck = render_startup(sizes, [netlist], read_pump_netlist([netlist], SKY130), settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "startup.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    assert "rise_us" not in figures(output)
+    assert re.search(r"rise_us not printed: vout reached only \S+ V of the \S+ V target in 300 cycles", output)
+
+
+def test_settled_deck_stops_without_operating_point(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump_no_op.spice"
+    deck = render_settled(sizes, [netlist], read_pump_netlist([netlist], SKY130), Count(4),
+                          settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "n4.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    assert "The operating point could not be simulated" in output
+    assert not {"vout", "ripple_mv", "drift_uv", "cycles", "efficiency", "vmax_v"} & set(figures(output))
