@@ -250,6 +250,168 @@ model's rise time is 8 % short of the simulation there, more than the 7.5 %
 margin the search held, so the next sizing pass must carry the whole pump's
 miss. The idle currents are two to four times the model's, all below 0.06 nA.
 
+Edges, gap and idle current
+---------------------------
+
+The plate edges, the gap between the two phases at the plates and the idle
+current are set by the same few sizes, the delay lines of the clock generator
+and the plate driver chains. A wider gap costs efficiency, because both PMOS
+of every stage conduct back into the pumping capacitors while both plates of
+the stage are low. Larger drivers give faster edges but draw more switching
+and leakage current. You study these sizes together with
+``taylift study-pump``, which takes the sizes file and one ``--variant`` for
+each set of sizes, a name followed by the keys it changes::
+
+   taylift study-pump design/sky130/charge_pump.json --variant committed \
+       --variant delay_short delay.nmos.l_um=0.5 delay.pmos.l_um=0.5
+
+A variant can change the delay inverters (``delay.nmos``, ``delay.pmos`` and
+``delay.inverters``) and the plate drivers (``driver.nmos``, ``driver.pmos``,
+``driver.taper`` and ``driver.inverters``). The command writes each
+variant's sizes file and netlists to ``build/runs/study/VARIANT``, runs the
+benches below in a folder of their own beside them, two at a time with one
+ngspice thread each, and writes every figure to
+``build/runs/study/study.json``. It then prints the targets that each variant
+misses, and a run that fails counts as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - run
+     - conditions
+     - figures
+   * - ``edges_tt``, ``edges_ff_hot``
+     - N=4, 1 uA, 100 pF, every pump node precharged at the model's settled
+       value at tt, 10 cycles of which the first is not kept
+     - slowest plate edge, least gap of each edge over the four stages
+   * - ``settled_tt``
+     - the same, run until the output drifts by 0.1 mV per cycle or less, or
+       for 300 cycles
+     - efficiency over the last 10 whole periods, with the change of energy
+       in the load capacitor counted as delivered
+   * - ``idle_ff_27c_n4``, ``idle_ff_27c_n1``
+     - DC operating point at ff and 27 C, ``clk`` and ``dis`` low, no load,
+       gmin 1e-15 S
+     - current drawn from ``vdd``
+
+An edge is timed from 10 to 90 % of VDD. The gap of a stage is taken from the
+10 % crossing of the falling plate to the 10 % crossing of the rising plate,
+so an overlap gives a negative gap. The first edge (a-b) has plate ``pa_k``
+falling and ``pb_k`` rising, and the second (b-a) the reverse. The targets
+are a plate edge of 5 ns or less at both corners, a gap of 1 to 3 ns on both
+edges at tt, and an idle current of 5 nA or less at each count.
+
+The idle operating point starts from ``.nodeset`` values that hold the count
+latch at N, release the hold latch and put every pump node at VDD. Gmin
+stepping is turned off, because it leaves the latch at mid-supply, and so is
+the transient fallback, because it gives the floating pump nodes a value that
+is no DC state. A point is taken only if it converged, the count and hold
+latch nodes sit within 10 % of VDD of their rails, ``vdd`` supplies current,
+and the currents of all sources sum to within 1 % of that current. Note that
+ngspice can report a point as converged whose currents do not balance. An
+earlier netlist of the ``delay_four`` variant below gave 337 nA drawn from
+``vdd`` with 0.05 nA returned through ``vss``, and the current one gives
+227 nA flowing into ``vdd`` at N=1, at a gmin of 1e-15 S and of 1e-18 S
+alike. You can repeat the idle points at another gmin with ``--idle-gmin``.
+
+The edge runs use a reltol of 1e-5. At the default of 1e-3 the slowest edge
+at tt measured 0.75 ns instead of 0.27 ns. A check run with the time step
+bounded to 20 ps over three cycles at tt gave the same edge and gaps within
+2 ps.
+
+The table below comes from one run of the command with every variant listed,
+on the committed sizes file and pump netlist (``build/runs/study/study.json``
+holds their checksums). Each row is named by its words after ``--variant``::
+
+   taylift study-pump design/sky130/charge_pump.json --jobs 2 \
+       --variant committed \
+       --variant delay_short delay.nmos.l_um=0.5 delay.pmos.l_um=0.5 \
+       --variant delay_four delay.inverters=4 delay.nmos.l_um=0.42 delay.pmos.l_um=0.42 \
+       --variant driver_half driver.nmos.w_um=1.8 driver.pmos.w_um=5.4 \
+       --variant driver_small driver.nmos.w_um=1.8 driver.pmos.w_um=5.4 driver.taper=3 \
+       --variant driver_taper3 driver.taper=3 \
+       --variant driver_four driver.inverters=4 driver.taper=2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 12 16
+
+   * - variant
+     - edge tt, ``ff_hot`` (ns)
+     - gap tt a-b, b-a (ns)
+     - gap ``ff_hot`` a-b, b-a (ns)
+     - efficiency tt (%)
+     - idle N=4, N=1 (nA)
+   * - ``committed``
+     - 0.274, 0.192
+     - 1.43, 1.85
+     - 0.85, 1.14
+     - 81.0
+     - 0.0525, 0.0491
+   * - ``delay_short delay.nmos.l_um=0.5 delay.pmos.l_um=0.5``
+     - 0.273, 0.191
+     - 0.68, 1.10
+     - 0.40, 0.69
+     - 82.6
+     - 0.0525, 0.0491
+   * - ``delay_four delay.inverters=4 delay.nmos.l_um=0.42
+       delay.pmos.l_um=0.42``
+     - 0.273, 0.192
+     - 1.30, 1.72
+     - 0.76, 1.04
+     - 81.2
+     - 0.0532, failed
+   * - ``driver_half driver.nmos.w_um=1.8 driver.pmos.w_um=5.4``
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+   * - ``driver_small driver.nmos.w_um=1.8 driver.pmos.w_um=5.4
+       driver.taper=3``
+     - 0.234, 0.170
+     - 1.64, 2.05
+     - 0.93, 1.21
+     - 82.8
+     - 0.0365, 0.0330
+   * - ``driver_taper3 driver.taper=3``
+     - 0.184, 0.139
+     - 1.78, 2.21
+     - 1.05, 1.34
+     - 79.8
+     - 0.0569, 0.0535
+   * - ``driver_four driver.inverters=4 driver.taper=2``
+     - 0.141, 0.095
+     - 1.80, 2.22
+     - 1.06, 1.35
+     - 77.6
+     - 0.0651, 0.0617
+
+Every plate edge is far inside 5 ns and every idle current far inside the
+budget, so the gap decides. ``delay_short`` misses the 1 ns gap at tt.
+``driver_half`` does not run, because its taper of 6 leaves the first
+inverter of each driver 0.3 um wide, below the least width of the kit's
+``nfet_01v8`` models. The least gap lies at stage 4 on both edges in every
+variant. In the ``committed`` run at tt the rising plate of stage 4 sat
+16 mV above ground in the middle of the gap, while those of stages 1 to 3
+dipped to between -0.11 and -0.13 V as their drivers switched, so the plates
+of stage 4 passed 10 % 0.17 to 0.19 ns earlier. The
+gap at ``ff_hot`` is below 1 ns in most variants, which the ``nonoverlap_mc``
+row allows, since it bounds the gap at tt only.
+
+Variant ``driver_small`` is the choice of this study. It has the highest
+efficiency of the variants that meet every target, 82.8 % against 81.0 % with
+the committed sizes, and the least idle current, and its least gap of 1.64 ns
+at tt leaves 0.64 ns to the 1 ns of the ``nonoverlap_mc`` row, where the
+committed sizes leave 0.43 ns. Its sizes are not yet in
+``design/sky130/charge_pump.json``, and the mismatch samples of that row have
+not been run on it.
+
+Each settled run took 150 to 300 s of wall time, each edge run 80 to 130 s
+and each idle point 10 to 17 s, two runs at a time, and the whole study took
+1310 s.
+
 Doubler stage
 -------------
 

@@ -75,9 +75,12 @@ def read_circuit_sizes(path: Path) -> CircuitSizes:
         if nmos.model != pump.nmos.model or pmos.model != pump.pmos.model:
             raise TayliftError(f"{path}: key {group}: the inverters need the stage switches' NMOS and PMOS devices")
     delay = read_group(path, data, "delay")
+    inverters = read_count(path, delay, "inverters", "delay")
+    if inverters % 2:
+        raise TayliftError(f"{path}: key delay.inverters must be even, so that each delay line keeps its phase's "
+                           f"sense, not {inverters}")
     detector = read_group(path, data, "detector")
-    return CircuitSizes(pump, parts, read_count(path, delay, "inverters", "delay"),
-                        read_size(path, detector, "load_ratio", "detector"))
+    return CircuitSizes(pump, parts, inverters, read_size(path, detector, "load_ratio", "detector"))
 
 
 def mos(name: str, drain: str, gate: str, source: str, body: str, device: Transistor) -> Instance:

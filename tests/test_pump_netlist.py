@@ -199,6 +199,7 @@ def test_flat_fails_on_unknown_cell(circuit: CircuitSizes) -> None:
 BAD_SIZES = [
     ("pump_netlist_no_detector.json", ["missing key detector"]),
     ("pump_netlist_odd_driver.json", ["key driver.inverters must be even", "not 3"]),
+    ("pump_netlist_odd_delay.json", ["key delay.inverters must be even", "not 3"]),
     ("pump_netlist_pmos_logic.json", ["key logic", "stage switches' NMOS and PMOS"]),
     ("pump_netlist_text_width.json", ["key bypass.switch.w_um must be a number", '"2u"']),
 ]
