@@ -400,13 +400,15 @@ of stage 4 passed 10 % 0.17 to 0.19 ns earlier. The
 gap at ``ff_hot`` is below 1 ns in most variants, which the ``nonoverlap_mc``
 row allows, since it bounds the gap at tt only.
 
-Variant ``driver_small`` is the choice of this study. It has the highest
-efficiency of the variants that meet every target, 82.8 % against 81.0 % with
-the committed sizes, and the least idle current, and its least gap of 1.64 ns
-at tt leaves 0.64 ns to the 1 ns of the ``nonoverlap_mc`` row, where the
-committed sizes leave 0.43 ns. Its sizes are not yet in
-``design/sky130/charge_pump.json``, and the mismatch samples of that row have
-not been run on it.
+The committed sizes are kept for this release. They meet every target of the
+study, and every figure in this guide and in sign-off is of them. Variant
+``driver_small`` does better on each count: 82.8 % efficiency at tt against
+81.0 %, the least idle current, and a least gap of 1.64 ns at tt, which
+leaves 0.64 ns to the 1 ns of the ``nonoverlap_mc`` row where the committed
+sizes leave 0.43 ns. It is not taken yet because the search chooses the
+driver, so a driver set by hand would not survive the next search, and
+because neither the mismatch samples of ``nonoverlap_mc`` nor the start-up at
+``ss_cold``, which meets its limit by only 0.5 us, have been run on it.
 
 Each settled run took 150 to 300 s of wall time, each edge run 80 to 130 s
 and each idle point 10 to 17 s, two runs at a time, and the whole study took

@@ -17,8 +17,10 @@ figure on extracted netlists.
 So far the covering parts that exist are those of the SKY130 doubler stage
 cell ``pump_stage`` (its DRC, its LVS with each MIM written as units with
 ``m``, and its extraction, all in ``signoff run`` in CI), the timing of CI on
-two cores, and the parts of the sizing tool named in the table. Every other
-covering part is marked "not built yet" in the table.
+two cores, the parts of the sizing tool named in the table, and the whole
+SKY130 pump as a schematic with its ``n4``, ``n3``, ``n2``, ``n1``,
+``startup`` and ``idle`` benches in ``signoff run``. Every other covering part
+is marked "not built yet" in the table.
 
 Findings
 --------
@@ -63,9 +65,10 @@ Findings
        compared once with a single-device run. Started: the model's idle and
        corner leakage terms are built from single-device runs at each
        sign-off corner (``taylift characterise``) and tested at one point
-       against a hand calculation, and the search holds 5 nA per pump. No
-       driver chain has been simulated against them, and the ``idle`` bench
-       is not built yet.
+       against a hand calculation, and the search holds 5 nA per pump. The
+       ``idle`` bench of the whole pump schematic runs in ``signoff run`` at
+       every corner at 27 C; its largest figure is 0.054 nA at ``ff_hot``
+       (N=4), against the model's 0.028 nA.
    * - R3
      - A precharged bench that voids a run on drift never measures a planted
        open in stage 2, because ``vout`` then falls by up to 10 mV per cycle
@@ -82,15 +85,18 @@ Findings
        efficiency measure against a hand calculation with a known drift.
        Started: the efficiency measure of the comparison benches is tested
        against a made-up waveform with a known drift, and those benches
-       precharge every node and follow the settling rule. The pump's ``n4``
-       and ``n1`` benches and the fault entries are not built yet.
+       precharge every node and follow the settling rule. The pump's ``n4``,
+       ``n3``, ``n2`` and ``n1`` benches follow the same rule on the whole
+       pump schematic in ``signoff run``. The fault entries are not built
+       yet.
    * - R4
      - An idle bench started from power-up measures the taps still charging
        through the well diodes (10.6 nA at 100 us, 3.4 nA at 300 us and
        1.0 nA at 1 ms in a review deck).
      - Fails the leakage rows even at tt.
      - Idle current is taken from a DC operating point with ``clk`` low.
-     - ``idle`` bench. Not built yet.
+     - ``idle`` bench, a DC operating point of the whole pump schematic with
+       ``clk`` low, in ``signoff run`` at every corner.
    * - R5
      - While both plates are low, both PMOS of every stage conduct from
        ``out_k`` back into ``a_k`` and ``b_k``. With ideal drivers the SKY130
@@ -109,8 +115,10 @@ Findings
        reverse charge grows with gap, edge time and switch strength, and its
        core efficiency is compared with ngspice on chains of 1 to 4 stages at
        the searched gap of 1.5 ns and edges of 0.16 ns (largest miss 1.4 % on
-       SKY130 and 6.4 % on SG13G2). The ``n4`` and ``phases`` benches are not
-       built yet.
+       SKY130 and 6.4 % on SG13G2). The ``n4`` bench of the whole pump
+       schematic gives 80.0 to 82.4 % over the three corners with a gap of
+       1.4 to 1.9 ns at the plates at tt. The ``phases`` bench is not built
+       yet.
    * - R6
      - A fault aimed at a row re-runs that row at every sign-off corner.
        With five corners and the first run times, one kit with its faults
@@ -146,7 +154,10 @@ Findings
        corner over four switch sizes, the comparison runs a start-up from
        0 V at each corner, and the search runs one at ``ss_cold`` on its
        result (SKY130 196.1 us against 184.7 us predicted, SG13G2 183.0 us
-       against 185.8 us). The pump's own ``startup`` bench is not built yet.
+       against 185.8 us). The whole pump schematic's ``startup`` bench runs
+       in ``signoff run`` and gives 199.5 us at ``ss_cold`` against the
+       model's 184.7 us, a miss of 8.0 % that is larger than the search's
+       rise margin of 7.5 %; the row is met by 0.5 us.
    * - R8
      - Magic's ``cap_mim_m3_1`` generator stops at 30 um a side, and a 6 pF
        plate is therefore drawn as four units. Against a single 54.7 um device netgen
@@ -172,9 +183,9 @@ Second review
 -------------
 
 A second review of the plan found the two cases below by reading the plan and
-the specification. Neither case has been simulated, and the blocks they
-concern are not built. The rule that the design will keep is part of each
-block's description, and each case is listed as open in the pending list.
+the specification. Neither case has been simulated yet. The rule that the
+design keeps is part of each block's description, and each case is listed as
+open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +205,10 @@ block's description, and each case is listed as open in the pending list.
      - ``byp[3:1]`` is held low while ``dis`` is high, so a new count acts
        only after ``dis`` falls. The mode-change testbench changes ``n``
        before it raises ``dis``.
-     - Not built yet. Kept as the row ``mode_overstress`` of both pump
+     - Built into the SKY130 schematic: a hold latch keeps ``byp[3:1]`` low
+       from the rising edge of ``dis`` until the detector reports the pump
+       discharged. Not simulated yet, because the mode-change testbench is
+       not built. Kept as the row ``mode_overstress`` of both pump
        configurations (at most 1.95 V on SKY130 and 1.65 V on SG13G2 between
        any two terminals of a MOS), which is open in the pending list.
    * - S2

@@ -19,6 +19,9 @@ from taylift.sizes import (
 
 TOP_PORTS = ("vdd", "vss", "clk", "n1", "n0", "dis", "vout")
 
+# Least transistor width in um that the kit's models take; below it ngspice finds no model bin
+LEAST_WIDTH_UM = {"sky130": 0.42}
+
 # Sizes of the circuits that the search does not choose, by group and key
 FIXED = {
     "logic": ("nmos", "pmos"),
@@ -138,8 +141,15 @@ def driver_cell(sizes: PumpSizes) -> Cell:
     for index in range(driver.inverters):
         factor = driver.taper ** (index - driver.inverters + 1)
         output = "y" if index == driver.inverters - 1 else f"x{index + 1}"
-        instances.append(mos(f"MP{index + 1}", output, node, "vdd", "vdd", scaled(driver.pmos, factor)))
-        instances.append(mos(f"MN{index + 1}", output, node, "vss", "vss", scaled(driver.nmos, factor)))
+        pmos, nmos = scaled(driver.pmos, factor), scaled(driver.nmos, factor)
+        least = LEAST_WIDTH_UM.get(sizes.kit.name, 0.0)
+        for kind, device in (("PMOS", pmos), ("NMOS", nmos)):
+            if device.width_um < least:
+                raise TayliftError(f"{sizes.path}: key driver: the taper of {driver.taper:g} leaves inverter "
+                                   f"{index + 1}'s {kind} {device.width_um:g} um wide, below the {sizes.kit.name} "
+                                   f"least width of {least:g} um")
+        instances.append(mos(f"MP{index + 1}", output, node, "vdd", "vdd", pmos))
+        instances.append(mos(f"MN{index + 1}", output, node, "vss", "vss", nmos))
         node = output
     return Cell("cp_driver", ("a", "y", "vdd", "vss"), tuple(instances))
 

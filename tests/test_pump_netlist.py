@@ -200,6 +200,7 @@ BAD_SIZES = [
     ("pump_netlist_no_detector.json", ["missing key detector"]),
     ("pump_netlist_odd_driver.json", ["key driver.inverters must be even", "not 3"]),
     ("pump_netlist_odd_delay.json", ["key delay.inverters must be even", "not 3"]),
+    ("pump_netlist_narrow_driver.json", ["inverter 1's NMOS 0.4 um wide", "least width of 0.42 um"]),
     ("pump_netlist_pmos_logic.json", ["key logic", "stage switches' NMOS and PMOS"]),
     ("pump_netlist_text_width.json", ["key bypass.switch.w_um must be a number", '"2u"']),
 ]
@@ -252,3 +253,10 @@ def test_answer_without_pump_falls_back(tmp_path: Path, capsys, circuit: Circuit
     assert status == 0
     assert lines[0] == "netlist: Jinja2 templates, not Hdl21, because the generator's answer lacks a pump netlist"
     assert output.read_text().splitlines()[1:] == pump_body(circuit).splitlines()
+
+
+def test_driver_at_the_least_width_builds(cases: Path) -> None:
+    cells = {cell.name: cell for cell in pump_cells(read_circuit_sizes(cases / "pump_netlist_least_driver.json"))}
+    widths = [item.device.width_um for item in cells["cp_driver"].instances if item.name == "MN1"]
+    print(f"first driver NMOS {widths} um")
+    assert widths == [0.42]
