@@ -135,8 +135,8 @@ Every size comes from ``design/sky130/charge_pump.json``. The search chooses
 the stage switches, the MIM units and the last driver inverter (``nmos``,
 ``pmos``, ``mim``, ``driver``); the other groups (``logic``, ``clock_gate``,
 ``phase_buffer``, ``delay``, ``enable_buffer``, ``bypass``, ``discharge``,
-``detector``) are set by hand and kept by the search when it writes the file.
-``taylift netlist design/sky130/charge_pump.json --write pump`` writes
+``detector``) are fixed in the file, not chosen by the search, which keeps them
+when it writes the file. ``taylift netlist design/sky130/charge_pump.json --write pump`` writes
 ``design/sky130/charge_pump.spice`` through the Hdl21 generators, or through
 the Jinja2 templates when Hdl21 cannot be used.
 
@@ -405,8 +405,8 @@ study, and every figure in this guide and in sign-off is of them. Variant
 ``driver_small`` does better on each count: 82.8 % efficiency at tt against
 81.0 %, the least idle current, and a least gap of 1.64 ns at tt, which
 leaves 0.64 ns to the 1 ns of the ``nonoverlap_mc`` row where the committed
-sizes leave 0.43 ns. It is not taken yet because the search chooses the
-driver, so a driver set by hand would not survive the next search, and
+sizes leave 0.43 ns. It is not taken yet, because the search chooses the
+driver and would overwrite one written into the sizes file outside it, and
 because neither the mismatch samples of ``nonoverlap_mc`` nor the start-up at
 ``ss_cold``, which meets its limit by only 0.5 us, have been run on it.
 

@@ -400,29 +400,6 @@ def pump_body(circuit: CircuitSizes) -> str:
     return render("charge_pump.spice.j2", cells=cells)
 
 
-def flat_devices(cells: list[Cell], top: str = "charge_pump", prefix: str = "") -> list[tuple[str, Instance]]:
-    """Every device under the top cell with its nodes named from the top, as ngspice names them."""
-    by_name = {cell.name: cell for cell in cells}
-    found: list[tuple[str, Instance]] = []
-
-    def walk(cell: Cell, path: str, mapping: dict[str, str]) -> None:
-        for item in cell.instances:
-            nodes = tuple(mapping.get(node, f"{path}{node}") for node in item.nodes)
-            if item.cell is None:
-                found.append((f"{path}x{item.name}".lower(), Instance(item.name, nodes, device=item.device)))
-            elif item.cell in by_name:
-                child = by_name[item.cell]
-                walk(child, f"{path}{item.name}.".lower(), dict(zip(child.ports, nodes)))
-            else:
-                raise TayliftError(f"cell {cell.name}: instance {item.name} names cell {item.cell}, "
-                                   f"which is not in the netlist")
-
-    if top not in by_name:
-        raise TayliftError(f"no cell {top} in the netlist")
-    root = by_name[top]
-    walk(root, prefix, {port: port for port in root.ports})
-    return found
-
 
 def pump_request(circuit: CircuitSizes) -> dict[str, Any]:
     """The cells as the Hdl21 generator takes them."""

@@ -11,7 +11,7 @@ from taylift.cli import main
 from taylift.errors import TayliftError
 from taylift.kits import device_model
 from taylift.netlist import JINJA2, header, read_job, read_netlist
-from taylift.pump_netlist import (TOP_PORTS, CircuitSizes, Cell, Instance, flat_devices, pump_body, pump_cells,
+from taylift.pump_netlist import (TOP_PORTS, CircuitSizes, Cell, Instance, pump_body, pump_cells,
                                   read_circuit_sizes)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,32 @@ CELLS = ("cp_inv", "cp_nand2", "cp_nor2", "cp_delay_inv", "cp_gate_nand2", "cp_g
          "cp_slow_buffer", "cp_driver", "cp_bypass_stage", "cp_top_stage", "charge_pump")
 NMOS, PMOS, MIM = "nmos", "pmos", "mim"
 
-# Devices and sub-cells of each cell, counted by hand from the circuit: two driver inverters and two delay
+# Flatten the cells in memory, as a second count beside the rendered text
+def flat_devices(cells: list[Cell], top: str = "charge_pump", prefix: str = "") -> list[tuple[str, Instance]]:
+    """Every device under the top cell with its nodes named from the top, as ngspice names them."""
+    by_name = {cell.name: cell for cell in cells}
+    found: list[tuple[str, Instance]] = []
+
+    def walk(cell: Cell, path: str, mapping: dict[str, str]) -> None:
+        for item in cell.instances:
+            nodes = tuple(mapping.get(node, f"{path}{node}") for node in item.nodes)
+            if item.cell is None:
+                found.append((f"{path}x{item.name}".lower(), Instance(item.name, nodes, device=item.device)))
+            elif item.cell in by_name:
+                child = by_name[item.cell]
+                walk(child, f"{path}{item.name}.".lower(), dict(zip(child.ports, nodes)))
+            else:
+                raise TayliftError(f"cell {cell.name}: instance {item.name} names cell {item.cell}, "
+                                   f"which is not in the netlist")
+
+    if top not in by_name:
+        raise TayliftError(f"no cell {top} in the netlist")
+    root = by_name[top]
+    walk(root, prefix, {port: port for port in root.ports})
+    return found
+
+
+# Devices and sub-cells of each cell, counted from the circuit description: two driver inverters and two delay
 # inverters per phase. Every stage holds the cross-coupled pairs, two MIMs and the lift PMOS, and the lower
 # three also the bypass switch and its replica pair. The top cell holds the count latch (3 NMOS, 3 PMOS per
 # bit), the bypass stacks (3 + 4 + 5 NMOS), the discharge ladder (per tap k one PMOS, two clamps and k + 2
