@@ -136,8 +136,12 @@ Findings
        ``taskset -c 0,1``, of which ``signoff run`` on ``pump_sky130`` took
        39 s. With the sizing core (its tests, the 30 runs of the model
        comparison and the ``model_vout`` rows) the same run took 5 min 1 s,
-       of which ``signoff run`` on ``pump_sky130`` took 32 s. The budget of
-       runs per pump configuration is not built yet.
+       of which ``signoff run`` on ``pump_sky130`` took 32 s. With the whole
+       SKY130 pump schematic and its 21 runs per configuration (``n4``,
+       ``n3``, ``n2``, ``n1``, ``startup``, ``idle`` and ``model`` at three
+       corners) the run of commit bb1b399 took 35 min 13 s, of which
+       ``signoff run`` on ``pump_sky130`` took 30 min 43 s. The budget of
+       ``phases`` runs is not built yet.
    * - R7
      - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
        stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one
