@@ -1,12 +1,9 @@
 """Stage and chain netlist tests."""
 
-import shlex
-import sys
 from pathlib import Path
 
 import pytest
 
-from taylift.cli import main
 from taylift.errors import TayliftError
 from taylift.kits import SignoffCorner, corner_lines, mim_unit_farads
 from taylift.netlist import chain_body, differences, junctions, parse_number, read_job, read_netlist, render_stage
@@ -14,27 +11,13 @@ from taylift.ngspice import echoed_number, prepare_run, run_deck
 from taylift.devices import read_devices
 from taylift.sizes import Transistor, read_pump_sizes, read_sizes
 
+from netlist_runs import run_netlist, stand_in
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def device_lines(text: str) -> dict[str, list[str]]:
     return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1] == "X"}
-
-
-def stand_in(folder: Path, cases: Path, *arguments: object) -> Path:
-    """An executable that takes the place of the Hdl21 venv's python."""
-    words = (sys.executable, cases / "netlist_stand_in.py", *arguments)
-    script = folder / "python"
-    script.write_text(f"#!/bin/sh\nexec {' '.join(shlex.quote(str(word)) for word in words)}\n")
-    script.chmod(0o755)
-    return script
-
-
-def run_netlist(arguments: list[str], capsys) -> tuple[int, list[str], str]:
-    status = main(["netlist", *arguments])
-    captured = capsys.readouterr()
-    print(captured.out + captured.err)
-    return status, captured.out.splitlines(), captured.err
 
 
 # Jinja2 templates
@@ -197,7 +180,7 @@ def test_failed_generator_falls_back(cases: Path, tmp_path: Path, capsys, argume
     words = [cases / word if word.endswith(".spice") else word for word in arguments]
     output = tmp_path / "pump_stage.spice"
     status, lines, _ = run_netlist([str(cases / "netlist_stage_sky130.json"), "-o", str(output),
-                                    "--hdl21-python", str(stand_in(tmp_path, cases, *words))], capsys)
+                                    "--hdl21-python", str(stand_in(tmp_path, *words))], capsys)
     assert status == 0
     assert lines[0].startswith("netlist: Jinja2 templates, not Hdl21, because ")
     assert lines[0].endswith(reason)
@@ -209,7 +192,7 @@ def test_good_answer_is_taken(cases: Path, tmp_path: Path, capsys) -> None:
     answer = cases / "netlist_hdl21_stage.spice"
     output = tmp_path / "pump_stage.spice"
     status, lines, _ = run_netlist([str(cases / "netlist_stage_sky130.json"), "-o", str(output),
-                                    "--hdl21-python", str(stand_in(tmp_path, cases, "answers", answer))], capsys)
+                                    "--hdl21-python", str(stand_in(tmp_path, "answers", answer))], capsys)
     assert status == 0
     assert lines[0] == "netlist: Hdl21 generators (hdl21 stand-in and sky130-hdl21 stand-in)"
     assert lines[1] == "netlist: mended the Hdl21 output: stand-in answer"

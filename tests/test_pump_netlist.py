@@ -1,18 +1,17 @@
 """Whole-pump netlist tests."""
 
-import shlex
-import sys
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from taylift.cli import main
 from taylift.errors import TayliftError
 from taylift.kits import device_model
 from taylift.netlist import JINJA2, header, read_job, read_netlist
 from taylift.pump_netlist import (TOP_PORTS, CircuitSizes, Cell, Instance, pump_body, pump_cells,
                                   read_circuit_sizes)
+
+from netlist_runs import run_netlist, stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "tests" / "cases" / "pump_netlist_sizes.json"
@@ -86,22 +85,6 @@ def kinds(circuit: CircuitSizes) -> dict[str, str]:
     kit = circuit.pump.kit
     return {device_model(kit, "nfet_01v8"): NMOS, device_model(kit, "pfet_01v8"): PMOS,
             device_model(kit, "cap_mim_m3_1"): MIM}
-
-
-def stand_in(folder: Path, *arguments: object) -> Path:
-    """An executable that takes the place of the Hdl21 venv's python."""
-    words = (sys.executable, ROOT / "tests" / "cases" / "netlist_stand_in.py", *arguments)
-    script = folder / "python"
-    script.write_text(f"#!/bin/sh\nexec {' '.join(shlex.quote(str(word)) for word in words)}\n")
-    script.chmod(0o755)
-    return script
-
-
-def run_netlist(arguments: list[str], capsys) -> tuple[int, list[str], str]:
-    status = main(["netlist", *arguments])
-    captured = capsys.readouterr()
-    print(captured.out + captured.err)
-    return status, captured.out.splitlines(), captured.err
 
 
 # Rendered netlist
