@@ -10,10 +10,10 @@ short the unused lower stages, which keeps the active stages at the top.
 .. note::
 
    On SKY130 the whole block exists as a schematic, generated from
-   ``design/sky130/charge_pump.json``, and its benches run in ``signoff run``
-   on that schematic. Its layout, the mode-change and clock-phase benches,
-   and the SG13G2 block are not built yet. Of the layout only the doubler
-   stage cell ``pump_stage`` is drawn, on SKY130.
+   ``design/sky130/charge_pump.json``, and its benches, the mode-change and
+   clock-phase benches among them, run in ``signoff run`` on that schematic.
+   Its layout and the SG13G2 block are not built yet. Of the layout only the
+   doubler stage cell ``pump_stage`` is drawn, on SKY130.
 
 Ports
 -----
@@ -153,9 +153,14 @@ the Jinja2 templates when Hdl21 cannot be used.
        the clock-low phase with plate a of every stage low and plate b high.
    * - count latch
      - A transmission gate and a clocked feedback inverter per bit,
-       transparent while ``dis`` is high. Its outputs feed the thermometer
-       decoder (``byp_1`` = NAND(n1, n0), ``byp_2`` = NOT n1, ``byp_3`` =
-       NOR(n1, n0)), whose outputs are held low while the pump is held.
+       transparent while ``dis`` is high and ``run`` is low, so it opens only
+       after the hold latch has stopped the pump. Its outputs feed the
+       thermometer decoder (``byp_1`` = NAND(n1, n0), ``byp_2`` = NOT n1,
+       ``byp_3`` = NOR(n1, n0)), whose outputs are held low while ``run`` is
+       low. With the latch opened by ``dis`` alone, a count set before ``dis``
+       rose reached ``byp_3`` for about 1 ns at the rising edge of ``dis`` in
+       a tt run, which pulled ``g_3`` to 1 V and put 2.89 V between the gate
+       and source of ``mb_3``.
    * - clock gates and drivers
      - A NOR gate for plate a and a NAND gate for plate b of each stage, so a
        stopped or bypassed stage rests as the clock-low phase leaves it. Each
@@ -168,9 +173,19 @@ the Jinja2 templates when Hdl21 cannot be used.
    * - discharge ladder
      - A PMOS ``MQk`` across each stage with its gate ``h_k`` two NMOS diodes
        below its own tap, pulled down by a current-limited stack while the
-       pump is held. A small PMOS from each stage's plate node ``a`` lifts
-       ``h_k`` to the tap once a cycle while the stage pumps, so the switch
-       stays off as the pump starts.
+       pump is held. When the hold clears, a PMOS lifts the stack's lowest
+       inner node to VDD, and the stack, whose gates are at the discharged
+       taps, lifts each ``h_k`` to about a threshold below VDD. ``run``, and
+       with it the clocks and the bypass enables, rises only after a second
+       slow buffer, so the ladder is off before the stages pump again. While
+       a stage pumps, a small PMOS from its plate node ``a``, with its gate at
+       the stage input, lifts ``h_k`` to the tap once a cycle.
+   * - plate holders
+     - Two small PMOS in each stage, their gates at ``h_k``, hold the plate
+       node ``b`` at the stage's output and ``a`` at its input while the
+       ladder discharges the stage. Without them the plate nodes floated up
+       to 0.7 V away from the taps, and the lift and replica PMOS saw 2.0 to
+       2.3 V in the mode bench at tt and ``ss_cold``.
    * - detector
      - For each tap a sensing PMOS with its gate two diodes below the tap, or
        at a reference once the tap is low, read through a stack of the taps

@@ -9,16 +9,18 @@ from taylift.devices import KitData, read_devices
 from taylift.errors import TayliftError
 from taylift.kits import Kit
 from taylift.measure import DRIFT_LIMIT
-from taylift.netlist import Cell, logical_lines, read_netlist, shown_path, write_text
+from taylift.netlist import shown_path, write_text
 from taylift.pump_model import Operating, design_from_sizes, predict
 from taylift.render import render
 from taylift.report import report
 from taylift.sizes import PumpSizes, read_pump_sizes
+from taylift.stress import netlist_cells, rated_devices
 
 SETTLED_TEMPLATE = "bench_settled.spice.j2"
+MODE_TEMPLATE = "bench_mode.spice.j2"
 STARTUP_TEMPLATE = "bench_startup.spice.j2"
 IDLE_TEMPLATE = "bench_idle.spice.j2"
-BENCHES = ("n4", "n3", "n2", "n1", "startup", "idle")
+BENCHES = ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases")
 
 # The pump cell as the decks instantiate it
 TOP_CELL = "charge_pump"
@@ -31,6 +33,33 @@ STAGES = 4
 LOAD_AMPS = 1e-6
 LOAD_FARADS = 100e-12
 CLOCK_EDGE = 1e-9
+
+# Mode changes, times in s. Each run starts precharged at N=4 and runs MODE_LEAD before its first dis pulse, and a second
+# change starts MODE_NEXT after the first one's window; n is set MODE_EARLY before dis rises, or MODE_LATE before dis
+# falls when it is set late. The compliant pulse is longer than the discharge into 100 pF at every sign-off corner
+# (8.4 to 9.3 us in the first runs of this bench); the short one is the T2 case. After dis falls each change runs a
+# window at the new count, longer where the detector holds the pump past dis. The windows show the new count
+# applied and the output moving, not its settled value, which characterisation runs with a longer window.
+MODE_LEAD = 5.25e-6
+MODE_NEXT = 3.25e-6
+MODE_EARLY = 2.5e-6
+MODE_LATE = 2e-6
+MODE_PULSE = 14e-6
+MODE_SHORT_PULSE = 1e-6
+MODE_WINDOW = 10e-6
+MODE_HELD_WINDOW = 20e-6
+MODE_WINDOW_LIMIT = 500e-6
+MODE_BIG_FARADS = 200e-12
+MODE_RELTOL = 1e-3
+
+# vout and every tap count as discharged within this much of VDD, in V. The bypass enables must be low from this long
+# after dis rises, in s: the hold latch and the enable gates switch within about 1 ns at tt
+DISCHARGED_MARGIN = 0.4
+HOLD_DELAY = 20e-9
+
+# Loads of the characterisation sweep, in A, and the benches that take one
+LOAD_RANGE = (0.1e-6, 10e-6)
+LOADED_BENCHES = {"n4", "n3", "n2", "n1"}
 
 # Run limits. The start-up limit lies past the 200 us row, and well inside signoff's 30 minutes per run.
 STARTUP_CYCLE_LIMIT = 300
@@ -53,50 +82,15 @@ BALANCE_FLOOR_NA = 0.1
 # Precharge values come from the model at this corner of the device data
 MODEL_CORNER = "tt"
 
-# MOS devices of each kit, whose every terminal pair is checked, and their rating in V
-MOS_DEVICES = {"sky130": ("nfet_01v8", "pfet_01v8"), "ihp-sg13g2": ("sg13_lv_nmos", "sg13_lv_pmos")}
-RATINGS = {"sky130": 1.95, "ihp-sg13g2": 1.65}
-TERMINALS = ("drain", "gate", "source", "body")
-PAIRS = ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))
-GROUND = ("0", "gnd")
-
-# Sources, controlled sources and passives carry no rating of their own; an element of any other letter is not resolved
-PLAIN_ELEMENTS = "bcefghilrv"
+# Supply and input sources whose currents the decks read, and the nodes that their checks read, saved beside the
+# device nodes whether or not a device of the netlist touches them
+SOURCES = ("vvdd", "vvss", "vclk", "vdis", "vn1", "vn0")
+WATCHED = ("vdd", OUTPUT, *(f"{INSTANCE}.{node}" for node in ("out_1", "out_2", "out_3", "lat_1", "lat_0", "cnt_1",
+                                                              "cnt_0", "byp_1", "byp_2", "byp_3", "hold")))
 
 # The whole pump settles to the same output within 0.1 mV at reltol 1e-4 as at the chain benches' 1e-5 (the n3
 # deck at tt: 4.52114 against 4.52121 V, 23 cycles each), in about 60 % of the time
 PUMP_RELTOL = 1e-4
-
-
-@dataclass(frozen=True)
-class Device:
-    """A MOS of the flattened pump, with its drain, gate, source and body nodes as the deck names them."""
-
-    name: str
-    model: str
-    nodes: tuple[str, str, str, str]
-
-
-@dataclass(frozen=True)
-class Pair:
-    """Two nodes that meet at the terminals of a MOS, with the first device where they meet."""
-
-    device: str
-    terminals: str
-    first: str
-    second: str
-
-    @property
-    def difference(self) -> str:
-        if self.second == "0":
-            return f"v({self.first})"
-        if self.first == "0":
-            return f"v({self.second})"
-        return f"v({self.first}) - v({self.second})"
-
-    @property
-    def label(self) -> str:
-        return f"{self.device} {self.terminals}, {self.first} to {self.second}"
 
 
 @dataclass(frozen=True)
@@ -123,113 +117,139 @@ class Count:
         return [(f"{INSTANCE}.{node}", level) for node, level in nodes]
 
 
-# Flattening
-def _kept_lines(text: str, origin: str) -> str:
-    """Subcircuit bounds and instances alone, each on its own line number, for read_netlist."""
-    lines = [""] * (len(text.splitlines()) + 1)
-    for number, line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            lines[number - 1] = " ".join(word for word in words if "=" not in word and word.lower() != "params:")
-        elif keyword == ".ends" or keyword.startswith("x"):
-            lines[number - 1] = line
-        elif keyword in (".include", ".inc", ".lib", ".global"):
-            raise TayliftError(f"{origin}, line {number}: {keyword} would change what the overstress check resolves")
-        elif not keyword.startswith(".") and keyword[0] not in PLAIN_ELEMENTS:
-            raise TayliftError(f"{origin}, line {number}: element {words[0]} is neither an instance nor a source or "
-                               f"passive, so its terminals cannot be resolved")
-    return "\n".join(lines)
+@dataclass(frozen=True)
+class Change:
+    """One change of stage count through a dis pulse, with its times in s."""
+
+    old: int
+    new: int
+    late: bool
+    pulse: float
+    rise: float
+    window: float
+
+    @property
+    def fall(self) -> float:
+        return self.rise + self.pulse
+
+    @property
+    def n_time(self) -> float:
+        return self.fall - MODE_LATE if self.late else self.rise - MODE_EARLY
+
+    @property
+    def end(self) -> float:
+        return self.fall + self.window
+
+    @property
+    def before(self) -> Count:
+        return Count(self.old)
+
+    @property
+    def after(self) -> Count:
+        return Count(self.new)
+
+    @property
+    def counted(self) -> bool:
+        """A change from a charged N=4 with the compliant pulse, whose discharge time is the datasheet's."""
+        return self.old == STAGES and self.pulse == MODE_PULSE
+
+    @property
+    def charged(self) -> list[str]:
+        """vout and the taps above VDD at the old count, which the discharge brings down."""
+        return [f"{INSTANCE}.out_{k}" for k in range(STAGES - self.old + 1, STAGES)] + [OUTPUT]
+
+    @property
+    def description(self) -> str:
+        when = "late in the dis pulse" if self.late else "before dis rises"
+        return f"N={self.old} to N={self.new}, n set {when}, dis high for {self.pulse * 1e6:g} us"
 
 
-def netlist_cells(paths: list[Path]) -> dict[str, tuple[Cell, str]]:
-    """Every subcircuit of the netlists by its name in lower case, with the file that holds it."""
-    cells: dict[str, tuple[Cell, str]] = {}
-    for path in map(Path, paths):
-        try:
-            text = path.read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise TayliftError(f"{path}: cannot read the pump netlist ({error})") from None
-        for name, cell in read_netlist(_kept_lines(text, str(path)), str(path)).items():
-            if name.lower() in cells:
-                raise TayliftError(f"{path}: subcircuit {name} is in {cells[name.lower()][1]} as well")
-            cells[name.lower()] = (cell, str(path))
-    return cells
+@dataclass(frozen=True)
+class ModeRun:
+    """One transient of the mode bench: one or two count changes from a precharged N=4."""
+
+    name: str
+    description: str
+    changes: tuple[Change, ...]
+    load_farads: float
+
+    @property
+    def stop(self) -> float:
+        return self.changes[-1].end
+
+    @property
+    def parameters(self) -> list[tuple[str, str]]:
+        """The parameters of the deck's dis and count sources, a missing second change placed past the stop."""
+        values = [("load_farads", f"{self.load_farads:g}")]
+        for index in (1, 2):
+            if index <= len(self.changes):
+                change = self.changes[index - 1]
+                n_time, rise, fall = change.n_time, change.rise, change.fall
+                hi, lo = Count(change.new).bits
+            else:
+                n_time, rise, fall = self.stop + 10e-6, self.stop + 20e-6, self.stop + 30e-6
+                hi, lo = Count(self.changes[-1].new).bits
+            values += [(f"tn_{index}", f"{n_time:g}"), (f"hi_{index}", str(hi)), (f"lo_{index}", str(lo)),
+                       (f"tr_{index}", f"{rise:g}"), (f"tf_{index}", f"{fall:g}")]
+        return values
 
 
-def pump_devices(cells: dict[str, tuple[Cell, str]], kit: Kit) -> list[Device]:
-    """Every MOS of the charge_pump cell, with its nodes named as inside the instance xdut."""
-    if TOP_CELL not in cells:
-        origins = sorted({origin for _, origin in cells.values()})
-        raise TayliftError(f"{', '.join(origins)}: no subcircuit {TOP_CELL} (has {', '.join(cells)})")
-    top, top_origin = cells[TOP_CELL]
-    ports = tuple(port.lower() for port in top.ports)
-    if ports != TOP_PORTS:
-        raise TayliftError(f"{top_origin}: {TOP_CELL} has ports {' '.join(ports)}, not {' '.join(TOP_PORTS)}")
-    if kit.name not in MOS_DEVICES:
-        raise TayliftError(f"kit {kit.name} has no MOS devices in the overstress table")
-    mos = {kit.devices[device].lower() for device in MOS_DEVICES[kit.name]}
-    others = {model.lower() for model in kit.devices.values()} - mos
-    devices: list[Device] = []
+def mode_runs(window: float = MODE_WINDOW) -> list[ModeRun]:
+    """The mode bench's runs: 4 to 1 and back, 4 to 3, each with n early and late, a 1 us pulse, and 200 pF.
 
-    # Walk the hierarchy, naming each net as ngspice does below xdut
-    def walk(cell: str, path: str, nets: dict[str, str], parents: tuple[str, ...]) -> None:
-        body, origin = cells[cell]
-        for instance, entry in body.instances.items():
-            name = f"{path}.{instance}"
-            nodes = []
-            for net in entry.nets:
-                net = net.lower()
-                nodes.append(nets.get(net) or ("0" if net in GROUND else f"{path}.{net}"))
-            if entry.model in cells:
-                if entry.model in parents:
-                    raise TayliftError(f"{origin}: {name} instantiates {entry.model} inside itself")
-                inner = [port.lower() for port in cells[entry.model][0].ports]
-                if len(inner) != len(nodes):
-                    raise TayliftError(f"{origin}: {name} has {len(nodes)} nets, but {entry.model} has "
-                                       f"{len(inner)} ports")
-                walk(entry.model, name, dict(zip(inner, nodes)), (*parents, entry.model))
-            elif entry.model in mos:
-                if len(nodes) != len(TERMINALS):
-                    raise TayliftError(f"{origin}: {name} ({entry.model}) has {len(nodes)} nets, not drain, gate, "
-                                       f"source and body")
-                devices.append(Device(name, entry.model, (nodes[0], nodes[1], nodes[2], nodes[3])))
-            elif entry.model not in others:
-                raise TayliftError(f"{origin}: {name} names {entry.model}, which is neither a cell of the netlists "
-                                   f"nor a {kit.name} device, so its terminals cannot be resolved")
+    A window longer than the sign-off one lets the output settle after each change, for characterisation.
+    """
+    held = max(window, MODE_HELD_WINDOW)
+    def chain(*steps: tuple[int, bool, float, float]) -> tuple[Change, ...]:
+        changes = []
+        rise, old = MODE_LEAD, STAGES
+        for new, late, pulse, window in steps:
+            changes.append(Change(old, new, late, pulse, rise, window))
+            rise, old = changes[-1].end + MODE_NEXT, new
+        return tuple(changes)
 
-    walk(TOP_CELL, INSTANCE, {port: port for port in TOP_PORTS}, (TOP_CELL,))
-    if not devices:
-        raise TayliftError(f"{top_origin}: {TOP_CELL} holds no {kit.name} MOS")
-    return devices
+    runs = []
+    for late in (False, True):
+        when = "late" if late else "early"
+        runs.append(ModeRun(f"down1_{when}", f"4 to 1, then 1 to 4, n set {'late in' if late else 'before'} each "
+                            "dis pulse", chain((1, late, MODE_PULSE, window), (4, late, MODE_PULSE, window)),
+                            LOAD_FARADS))
+    for late in (False, True):
+        when = "late" if late else "early"
+        runs.append(ModeRun(f"down3_{when}", f"4 to 3, n set {'late in' if late else 'before'} the dis pulse",
+                            chain((3, late, MODE_PULSE, window)), LOAD_FARADS))
+    runs.append(ModeRun("short_pulse", "4 to 1 with a 1 us dis pulse, the detector holding the pump until discharged",
+                        chain((1, False, MODE_SHORT_PULSE, held)), LOAD_FARADS))
+    runs.append(ModeRun("load_200p", "4 to 1 into 200 pF with the 100 pF pulse, the detector holding the rest",
+                        chain((1, False, MODE_PULSE, held)), MODE_BIG_FARADS))
+    return runs
 
 
-def terminal_pairs(devices: list[Device]) -> list[Pair]:
-    """Each distinct pair of nodes that two terminals of one MOS join, in netlist order."""
-    seen: set[frozenset[str]] = set()
-    pairs = []
+# Saved nodes
+def saved_nodes(paths: list[Path], kit: Kit) -> list[str]:
+    """Every node at a terminal of a MOS or MIM of the pump, in netlist order, for the overstress check's raw files."""
+    cells = netlist_cells(paths)
+    if TOP_CELL in cells:
+        top, origin = cells[TOP_CELL]
+        ports = tuple(port.lower() for port in top.ports)
+        if ports != TOP_PORTS:
+            raise TayliftError(f"{origin}: {TOP_CELL} has ports {' '.join(ports)}, not {' '.join(TOP_PORTS)}, which "
+                               "the decks connect by position")
+    devices = rated_devices(cells, TOP_CELL, INSTANCE, TOP_PORTS, kit, ", ".join(map(str, paths)))
+    nodes: dict[str, None] = {}
     for device in devices:
-        for first, second in PAIRS:
-            nodes = frozenset((device.nodes[first], device.nodes[second]))
-            if len(nodes) == 1 or nodes in seen:
-                continue
-            seen.add(nodes)
-            pairs.append(Pair(device.name, f"{TERMINALS[first]}-{TERMINALS[second]}", device.nodes[first],
-                              device.nodes[second]))
-    return pairs
-
-
-def read_pump_netlist(paths: list[Path], kit: Kit) -> list[Pair]:
-    return terminal_pairs(pump_devices(netlist_cells(paths), kit))
+        nodes.update((node, None) for node in device.nodes if node != "0")
+    nodes.update((node, None) for node in WATCHED)
+    return list(nodes)
 
 
 # Precharge
-def settled_taps(sizes: PumpSizes, devices: KitData, count: int) -> tuple[float, ...]:
-    """The model's taps of the active stages at the model corner, lowest first."""
+def settled_taps(sizes: PumpSizes, devices: KitData, count: int, load_amps: float = LOAD_AMPS) -> tuple[float, ...]:
+    """The model's taps of the active stages at the model corner and load, lowest first."""
     if devices.kit != sizes.kit.name:
         raise TayliftError(f"{devices.path}: kit {devices.kit}, not {sizes.kit.name} as in {sizes.path}")
     corner = devices.corner(MODEL_CORNER)
-    operating = Operating(vdd=devices.vdd, frequency=sizes.clock.frequency_hz, load_amps=LOAD_AMPS,
+    operating = Operating(vdd=devices.vdd, frequency=sizes.clock.frequency_hz, load_amps=load_amps,
                           load_farads=LOAD_FARADS)
     return predict(design_from_sizes(sizes, corner), operating, corner, active=count).taps
 
@@ -282,7 +302,8 @@ def header(bench: str, description: str, sizes: PumpSizes, netlists: list[Path])
             f"benches, do not edit")
 
 
-def _common(sizes: PumpSizes, pairs: list[Pair], count: Count, suffix: str = "") -> dict[str, object]:
+def _common(sizes: PumpSizes, saved: list[str], count: Count, suffix: str = "", load_amps: float = LOAD_AMPS
+            ) -> dict[str, object]:
     period = 1 / sizes.clock.frequency_hz
     n1, n0 = count.bits
     return dict(
@@ -293,21 +314,21 @@ def _common(sizes: PumpSizes, pairs: list[Pair], count: Count, suffix: str = "")
         edge=CLOCK_EDGE,
         clock_delay=period / 2,
         clock_width=period / 2 - CLOCK_EDGE,
-        load_amps=LOAD_AMPS,
+        load_amps=load_amps,
         load_farads=LOAD_FARADS,
-        pairs=pairs,
-        rating=RATINGS[sizes.kit.name],
+        saved=saved,
+        sources=SOURCES,
         suffix=suffix,
         rail_share=RAIL_SHARE,
         step=TIME_STEP,
     )
 
 
-def render_settled(sizes: PumpSizes, netlists: list[Path], pairs: list[Pair], count: Count, taps: tuple[float, ...]
-                   ) -> str:
+def render_settled(sizes: PumpSizes, netlists: list[Path], saved: list[str], count: Count, taps: tuple[float, ...],
+                   load_amps: float = LOAD_AMPS) -> str:
     period = 1 / sizes.clock.frequency_hz
-    title = header(f"n{count.stages}", f"N={count.stages} into 1 uA and 100 pF, precharged and run until settled",
-                   sizes, netlists)
+    title = header(f"n{count.stages}", f"N={count.stages} into {load_amps * 1e6:g} uA and 100 pF, precharged and run "
+                   "until settled", sizes, netlists)
     return render(
         SETTLED_TEMPLATE,
         title=title,
@@ -315,12 +336,12 @@ def render_settled(sizes: PumpSizes, netlists: list[Path], pairs: list[Pair], co
         efficiency=count.stages == STAGES,
         efficiency_window=EFFICIENCY_WINDOW,
         reltol=PUMP_RELTOL,
-        **_common(sizes, pairs, count),
+        **_common(sizes, saved, count, load_amps=load_amps),
         **settle_values(OUTPUT, (), period, CYCLE_LIMIT, DRIFT_LIMIT),
     )
 
 
-def render_startup(sizes: PumpSizes, netlists: list[Path], pairs: list[Pair], taps: tuple[float, ...]) -> str:
+def render_startup(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...]) -> str:
     period = 1 / sizes.clock.frequency_hz
     count = Count(STAGES)
     title = header("startup", f"N={STAGES} into 1 uA and 100 pF from every pump node at 0 V, to 90 % of the settled "
@@ -334,7 +355,7 @@ def render_startup(sizes: PumpSizes, netlists: list[Path], pairs: list[Pair], ta
         rise_share=RISE_SHARE,
         startup_limit=STARTUP_CYCLE_LIMIT,
         startup_stop=STARTUP_CYCLE_LIMIT * period + period / 2,
-        **_common(sizes, pairs, count, " in $run_plot"),
+        **_common(sizes, saved, count, " in $run_plot"),
         **settle_values(OUTPUT, (), period, CYCLE_LIMIT, DRIFT_LIMIT),
     )
 
@@ -351,7 +372,7 @@ def idle_points() -> list[dict[str, object]]:
     return points
 
 
-def render_idle(sizes: PumpSizes, netlists: list[Path]) -> str:
+def render_idle(sizes: PumpSizes, netlists: list[Path], saved: list[str]) -> str:
     title = header("idle", f"supply current with clk low, dis low and no load, N={STAGES} and N=1", sizes, netlists)
     pump = [(f"{INSTANCE}.out_{k}", "{vdd}") for k in range(1, STAGES)] + [(OUTPUT, "{vdd}")]
     for k in range(1, STAGES + 1):
@@ -363,19 +384,51 @@ def render_idle(sizes: PumpSizes, netlists: list[Path]) -> str:
              (f"{INSTANCE}.hold", "0"), (f"{INSTANCE}.hold_b", "{vdd}")]
     return render(IDLE_TEMPLATE, title=title, gmin=IDLE_GMIN, balance_share=BALANCE_SHARE,
                   balance_floor_na=BALANCE_FLOOR_NA, points=idle_points(), latch=latch, pump=pump,
-                  rail_share=RAIL_SHARE, suffix="")
+                  rail_share=RAIL_SHARE, suffix="", saved=saved, sources=SOURCES)
 
 
-def render_decks(sizes: PumpSizes, devices: KitData, netlists: list[Path], pairs: list[Pair]) -> dict[str, str]:
-    """Every deck by bench name."""
+def render_mode(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...],
+                window: float = MODE_WINDOW) -> str:
+    period = 1 / sizes.clock.frequency_hz
+    count = Count(STAGES)
+    title = header("mode", "count changes through dis from a charged N=4 into 1 uA and 100 pF or 200 pF, with n set "
+                   "before dis rises and late in the pulse, a 1 us pulse, and the overstress check on every device",
+                   sizes, netlists)
+    return render(
+        MODE_TEMPLATE,
+        title=title,
+        runs=mode_runs(window),
+        precharge=precharge_values(precharge_nodes(STAGES, taps)),
+        taps=[f"{INSTANCE}.out_{k}" for k in range(1, STAGES)],
+        bypass=[f"{INSTANCE}.byp_{k}" for k in range(1, STAGES)],
+        discharged_margin=DISCHARGED_MARGIN,
+        hold_delay=HOLD_DELAY,
+        reltol=MODE_RELTOL,
+        output=OUTPUT,
+        period=period,
+        **_common(sizes, saved, count),
+    )
+
+
+def render_decks(sizes: PumpSizes, devices: KitData, netlists: list[Path], saved: list[str],
+                 load_amps: float = LOAD_AMPS, window: float = MODE_WINDOW) -> dict[str, str]:
+    """Every deck by bench name. A load or mode window other than the sign-off one is for characterisation."""
     if sizes.stages != STAGES:
         raise TayliftError(f"{sizes.path}: the benches are written for {STAGES} stages, not {sizes.stages}")
+    if not LOAD_RANGE[0] <= load_amps <= LOAD_RANGE[1]:
+        raise TayliftError(f"load {load_amps:g} A is outside {LOAD_RANGE[0]:g} to {LOAD_RANGE[1]:g} A, the range that "
+                           "the benches are written for")
     decks = {}
     for stages in (4, 3, 2, 1):
-        decks[f"n{stages}"] = render_settled(sizes, netlists, pairs, Count(stages),
-                                             settled_taps(sizes, devices, stages))
-    decks["startup"] = render_startup(sizes, netlists, pairs, settled_taps(sizes, devices, STAGES))
-    decks["idle"] = render_idle(sizes, netlists)
+        decks[f"n{stages}"] = render_settled(sizes, netlists, saved, Count(stages),
+                                             settled_taps(sizes, devices, stages, load_amps), load_amps)
+    decks["startup"] = render_startup(sizes, netlists, saved, settled_taps(sizes, devices, STAGES))
+    decks["idle"] = render_idle(sizes, netlists, saved)
+    decks["mode"] = render_mode(sizes, netlists, saved, settled_taps(sizes, devices, STAGES), window)
+
+    # The phases deck has a module of its own, which imports this one
+    from taylift.phases_deck import render_phases
+    decks["phases"] = render_phases(sizes, netlists, settled_taps(sizes, devices, STAGES), saved)
     return decks
 
 
@@ -383,11 +436,21 @@ def benches_command(arguments: argparse.Namespace) -> int:
     sizes = read_pump_sizes(arguments.sizes)
     devices = read_devices(arguments.devices or Path(arguments.sizes).with_name("devices.json"))
     output = arguments.output or Path("benches") / sizes.kit.design_folder
-    pairs = read_pump_netlist(arguments.netlist, sizes.kit)
-    report(f"benches: {len(pairs)} node pairs across the MOS terminals of {', '.join(map(str, arguments.netlist))}, "
-           f"rating {RATINGS[sizes.kit.name]:g} V")
-    decks = render_decks(sizes, devices, arguments.netlist, pairs)
-    for bench in BENCHES:
+    saved = saved_nodes(arguments.netlist, sizes.kit)
+    report(f"benches: {len(saved)} nodes at the MOS and MIM terminals of {', '.join(map(str, arguments.netlist))} "
+           "saved for the overstress check")
+    load = LOAD_AMPS if arguments.load is None else arguments.load
+    window = MODE_WINDOW if arguments.mode_window is None else arguments.mode_window
+    chosen = BENCHES if arguments.only is None else tuple(arguments.only.split(","))
+    unknown = [bench for bench in chosen if bench not in BENCHES]
+    if unknown:
+        raise TayliftError(f"no bench {', '.join(unknown)}; the benches are {', '.join(BENCHES)}")
+    if load != LOAD_AMPS and not set(chosen) <= LOADED_BENCHES:
+        raise TayliftError(f"--load applies to {', '.join(sorted(LOADED_BENCHES))} alone; choose them with --only")
+    if not MODE_WINDOW <= window <= MODE_WINDOW_LIMIT:
+        raise TayliftError(f"mode window {window:g} s is outside {MODE_WINDOW:g} to {MODE_WINDOW_LIMIT:g} s")
+    decks = render_decks(sizes, devices, arguments.netlist, saved, load, window)
+    for bench in chosen:
         written = write_text(Path(output) / f"{bench}.sp", decks[bench])
         report(f"benches: wrote {written}")
     return 0
@@ -401,4 +464,9 @@ def register(commands: argparse._SubParsersAction) -> None:
                               "cells it instantiates")
     benches.add_argument("--devices", type=Path, help="device data (default devices.json beside the sizes)")
     benches.add_argument("-o", "--output", type=Path, help="folder of the decks (default benches/KIT)")
+    benches.add_argument("--load", type=float, help=f"load current in A for characterisation (default "
+                         f"{LOAD_AMPS:g}); the precharge follows the model at that load")
+    benches.add_argument("--only", help="comma-separated benches to write (default all)")
+    benches.add_argument("--mode-window", type=float, help=f"time in s that the mode bench runs after each change "
+                         f"(default {MODE_WINDOW:g}); a longer one lets the output settle, for characterisation")
     benches.set_defaults(handler=benches_command)

@@ -159,7 +159,14 @@ def stage_cells(circuit: CircuitSizes) -> list[Cell]:
 
     Each holds a small PMOS from its top plate a to the discharge switch's gate h, which lifts that gate to the
     stage's output once a cycle while the stage pumps, so that the discharge switch stays off as the taps rise.
-    With the clocks stopped, plate a rests low and the PMOS is off."""
+    Its gate is the stage input, which plate a reaches in its low phase, so with the clocks stopped (plate a low) the
+    PMOS is off with no gate-source voltage. With its gate on the top plate b instead, b floats about a PMOS threshold
+    over the output during a discharge while the ladder pulls h about 1.7 V under it, and the mode bench measured
+    2.19 V from b to h at tt. Two more small PMOS, from b to the output and from a to the input with their gates at
+    h, hold the top plates at the stage's output and input while the ladder discharges the stage. Without the first,
+    b was still about 0.5 V over the output when the hold released after a 1 us dis pulse, and the replica PMOS of a
+    stage bypassed at that moment saw 2.01 V from gate to drain at tt; with it alone, a floated 0.7 V over the input
+    and the lift PMOS saw 2.13 V."""
     pump = circuit.pump
     bypass = circuit.parts["bypass"]
     lift = circuit.part("discharge", "lift")
@@ -170,7 +177,9 @@ def stage_cells(circuit: CircuitSizes) -> list[Cell]:
         mos("MP2", "b", "a", "out", "out", pump.pmos),
         Instance("C1", ("a", "phi1"), device=pump.mim),
         Instance("C2", ("b", "phi2"), device=pump.mim),
-        mos("MH", "h", "b", "a", "out", lift),
+        mos("MH", "h", "in", "a", "out", lift),
+        mos("MD", "b", "h", "out", "out", lift),
+        mos("ME", "in", "h", "a", "out", lift),
     )
     return [
         Cell("cp_bypass_stage", ("in", "out", "phi1", "phi2", "g", "h", "vss"), core + (
@@ -246,26 +255,31 @@ def top_instances(circuit: CircuitSizes) -> list[Instance]:
             node = output
         add(sub(f"XB{phase[-1]}", "cp_buffer", f"{phase}_n", f"{phase}_nb", "vdd", "vss"))
 
-    # Count latch, transparent while dis is high
+    # Count latch, transparent while dis is high and the pump is held. It opens only once run has fallen, so a count
+    # set before dis rises cannot reach the bypass enables in the gate delays before the hold latch masks them; with
+    # the latch opened by dis itself, byp_3 rose for a moment at the rising edge of dis in a tt run.
     add(sub("XDI", "cp_inv", "dis", "dis_b", "vdd", "vss"))
+    add(sub("XON", "cp_nor2", "dis_b", "run", "open", "vdd", "vss"))
+    add(sub("XOI", "cp_inv", "open", "open_b", "vdd", "vss"))
     for bit in ("1", "0"):
-        add(mos(f"MTN{bit}", f"lat_{bit}", "dis", f"n{bit}", "vss", logic_n))
-        add(mos(f"MTP{bit}", f"lat_{bit}", "dis_b", f"n{bit}", "vdd", logic_p))
+        add(mos(f"MTN{bit}", f"lat_{bit}", "open", f"n{bit}", "vss", logic_n))
+        add(mos(f"MTP{bit}", f"lat_{bit}", "open_b", f"n{bit}", "vdd", logic_p))
         add(sub(f"XL{bit}A", "cp_inv", f"lat_{bit}", f"latb_{bit}", "vdd", "vss"))
         add(sub(f"XL{bit}B", "cp_inv", f"latb_{bit}", f"cnt_{bit}", "vdd", "vss"))
-        add(mos(f"MFP{bit}A", f"fbp_{bit}", "dis", "vdd", "vdd", logic_p))
+        add(mos(f"MFP{bit}A", f"fbp_{bit}", "open", "vdd", "vdd", logic_p))
         add(mos(f"MFP{bit}B", f"lat_{bit}", f"latb_{bit}", f"fbp_{bit}", "vdd", logic_p))
         add(mos(f"MFN{bit}B", f"lat_{bit}", f"latb_{bit}", f"fbn_{bit}", "vss", logic_n))
-        add(mos(f"MFN{bit}A", f"fbn_{bit}", "dis_b", "vss", "vss", logic_n))
+        add(mos(f"MFN{bit}A", f"fbn_{bit}", "open_b", "vss", "vss", logic_n))
 
-    # Hold latch: set by dis, cleared once dis is low and the detector reports the pump discharged
+    # Hold latch: set by dis, cleared once dis is low and the detector reports the pump discharged. run falls with the
+    # hold, and rises only after the discharge ladder's gates are lifted (below)
     add(sub("XDN", "cp_inv", "done_raw", "done_b", "vdd", "vss"))
     add(sub("XDL", "cp_inv", "done_b", "done", "vdd", "vss"))
     add(sub("XRN", "cp_nand2", "dis_b", "done", "clear_b", "vdd", "vss"))
     add(sub("XRI", "cp_inv", "clear_b", "clear", "vdd", "vss"))
     add(sub("XH1", "cp_nor2", "dis", "hold", "hold_b", "vdd", "vss"))
     add(sub("XH2", "cp_nor2", "clear", "hold_b", "hold", "vdd", "vss"))
-    add(sub("XHR", "cp_inv", "hold", "run", "vdd", "vss"))
+    add(sub("XHR", "cp_nor2", "hold", "late", "run", "vdd", "vss"))
 
     # Thermometer decoder, its outputs held low while the pump is held
     add(sub("XC1", "cp_nand2", "cnt_1", "cnt_0", "sel_1", "vdd", "vss"))
@@ -298,9 +312,14 @@ def top_instances(circuit: CircuitSizes) -> list[Instance]:
         gates = [taps[j] for j in range(k, 0, -1)] + ["vdd", f"byp_{k}"]
         items.extend(stack(f"ps{k}", f"g_{k}", gates, "vss", [bypass_stack] * len(gates)))
 
-    # Discharge ladder: a PMOS across each stage whose gate a diode pair holds about 1.4 V below the tap,
-    # pulled down by a current-limited stack while the pump is held
+    # Discharge ladder: a PMOS across each stage whose gate a diode pair holds about 1.4 V below the tap, pulled down
+    # by a current-limited stack while the pump is held. Once the hold clears, a PMOS lifts the stack's lowest inner
+    # node to VDD, and the stack, its gates at the discharged taps, lifts each gate to about a threshold under VDD;
+    # run, and with it the clocks and the bypass enables, follows a second slow buffer later. Left near 0 V, the gates
+    # kept the ladder on at the restart, and the lift PMOS of stage 1 saw 2.08 V as its top plate rose in a tt run of
+    # the mode bench.
     add(sub("XEN", "cp_slow_buffer", "hold", "dch", "vdd", "vss"))
+    add(sub("XEL", "cp_slow_buffer", "dch", "late", "vdd", "vss"))
     switch, clamp = part("discharge", "switch"), part("discharge", "clamp")
     ladder_stack, limit = part("discharge", "stack"), part("discharge", "limit")
     for k in (1, 2, 3, 4):
@@ -310,6 +329,7 @@ def top_instances(circuit: CircuitSizes) -> list[Instance]:
         add(mos(f"MQ{k}B", f"c_{k}", f"c_{k}", f"h_{k}", f"h_{k}", clamp))
         gates = [taps[j] for j in range(k, 0, -1)] + ["vdd", "dch"]
         items.extend(stack(f"hs{k}", f"h_{k}", gates, "vss", [ladder_stack] * (len(gates) - 1) + [limit]))
+        add(mos(f"MQ{k}R", f"hs{k}_{len(gates) - 2}", "dch", "vdd", "vdd", logic_p))
 
     # Detector: each tap's PMOS against a replica at vdd, both with their gates at the reference
     items.extend(detector_instances(circuit, taps))

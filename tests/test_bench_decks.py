@@ -8,14 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from taylift.bench_decks import (Count, Pair, benches_command, netlist_cells, precharge_nodes, pump_devices,
-                                 read_pump_netlist, render_decks, render_idle, render_settled, render_startup,
-                                 settled_taps)
+from taylift.bench_decks import (Count, benches_command, precharge_nodes, render_decks, render_idle, render_settled,
+                                 render_startup, mode_runs, saved_nodes, settled_taps)
 from taylift.devices import read_devices
 from taylift.errors import TayliftError
 from taylift.kits import find_kit
 from taylift.render import render
 from taylift.sizes import read_pump_sizes
+from taylift.stress import stress_lines
 
 SKY130 = find_kit("sky130")
 
@@ -38,6 +38,15 @@ def figures(output: str) -> dict[str, float]:
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", output)}
 
 
+def checked(folder: Path, netlist: Path) -> dict[str, float]:
+    """The overstress check's figures on the raw files that a deck run as run.sp wrote, as signoff's post runs it."""
+    (folder / "cells.spice").write_text(netlist.read_text())
+    lines = stress_lines(folder, SKY130, "charge_pump", [])
+    for line in lines:
+        print(line)
+    return figures("\n".join(lines))
+
+
 def wrapped(deck: str, *includes: Path) -> str:
     """A generated deck with the supply parameter and the cells that signoff would add."""
     title, rest = deck.split("\n", 1)
@@ -55,29 +64,16 @@ def devices(design: Path):
     return read_devices(design / "devices.json")
 
 
-# Flattening
-def test_devices_of_the_flattened_pump(cases: Path) -> None:
-    devices = pump_devices(netlist_cells([cases / "bench_vmax_known.spice"]), SKY130)
-    for device in devices:
-        print(device)
-    assert [device.name for device in devices] == ["xdut.xa.xm1", "xdut.xm2", "xdut.xm3"]
-    assert devices[0].nodes == ("xdut.high", "xdut.mid", "vss", "vss")
-    assert devices[2].nodes == ("vout", "clk", "0", "0")
+# Saved nodes
+def test_saved_nodes_of_the_flattened_pump(cases: Path) -> None:
+    nodes = saved_nodes([cases / "bench_vmax_known.spice"], SKY130)
+    print(nodes)
 
-
-def test_pairs_are_distinct_and_named_after_the_first_device(cases: Path) -> None:
-    pairs = read_pump_netlist([cases / "bench_vmax_known.spice"], SKY130)
-    for pair in pairs:
-        print(pair.label, "|", pair.difference)
-    labels = [pair.label for pair in pairs]
-    assert labels[:3] == ["xdut.xa.xm1 drain-gate, xdut.high to xdut.mid", "xdut.xa.xm1 drain-source, xdut.high to vss",
-                          "xdut.xa.xm1 gate-source, xdut.mid to vss"]
-
-    # xm2 repeats the high and mid pair and ties source to body, and xm3 ties source and body to ground
-    assert sum("xdut.high to xdut.mid" in label or "xdut.mid to xdut.high" in label for label in labels) == 1
-    assert len(pairs) == 3 + 2 + 3
-    assert Pair("d", "drain-source", "vout", "0").difference == "v(vout)"
-    assert Pair("d", "gate-source", "0", "clk").difference == "v(clk)"
+    # In netlist order, each once, ground left out; the MIM's plates are saved too, and then the nodes that the
+    # decks' checks read
+    watched = ["xdut.out_1", "xdut.out_2", "xdut.out_3", "xdut.lat_1", "xdut.lat_0", "xdut.cnt_1", "xdut.cnt_0",
+               "xdut.byp_1", "xdut.byp_2", "xdut.byp_3", "xdut.hold"]
+    assert nodes == ["xdut.high", "xdut.mid", "vss", "vdd", "vout", "clk", *watched]
 
 
 @pytest.mark.parametrize("name, words", [
@@ -89,7 +85,7 @@ def test_pairs_are_distinct_and_named_after_the_first_device(cases: Path) -> Non
 ])
 def test_unresolvable_netlists_fail(cases: Path, name: str, words: str) -> None:
     with pytest.raises(TayliftError) as caught:
-        read_pump_netlist([cases / name], SKY130)
+        saved_nodes([cases / name], SKY130)
     message = str(caught.value)
     print(message)
     assert "\n" not in message and message.startswith(str(cases / name))
@@ -98,25 +94,24 @@ def test_unresolvable_netlists_fail(cases: Path, name: str, words: str) -> None:
 
 def test_cells_from_a_second_netlist(cases: Path) -> None:
     paths = [cases / "bench_split_pump.spice", cases / "bench_split_stage.spice"]
-    devices = pump_devices(netlist_cells(paths), SKY130)
-    print(devices)
-    assert [(device.name, device.nodes) for device in devices] == [
-        ("xdut.xs4.xmn1", ("xdut.xs4.a", "clk", "vdd", "vdd"))]
+    nodes = saved_nodes(paths, SKY130)
+    print(nodes)
+    assert nodes[:4] == ["xdut.xs4.a", "clk", "vdd", "vout"]
     with pytest.raises(TayliftError, match="xdut.xs4 names bench_split_stage, which is neither a cell of the netlists"):
-        read_pump_netlist(paths[:1], SKY130)
+        saved_nodes(paths[:1], SKY130)
     with pytest.raises(TayliftError, match="subcircuit bench_split_stage is in .*bench_split_stage.spice as well"):
-        read_pump_netlist([*paths, paths[1]], SKY130)
+        saved_nodes([*paths, paths[1]], SKY130)
 
 
 def test_missing_netlist_fails(tmp_path: Path) -> None:
-    with pytest.raises(TayliftError, match="cannot read the pump netlist"):
-        read_pump_netlist([tmp_path / "nowhere.spice"], SKY130)
+    with pytest.raises(TayliftError, match="cannot read"):
+        saved_nodes([tmp_path / "nowhere.spice"], SKY130)
 
 
 def test_garbled_sizes_fail(cases: Path, tmp_path: Path, fails_in_one_line: Callable) -> None:
     def command(path: Path) -> int:
         return benches_command(argparse.Namespace(sizes=path, netlist=[cases / "bench_pump.spice"], devices=None,
-                                                  output=tmp_path))
+                                                  output=tmp_path, load=None, only=None, mode_window=None))
 
     fails_in_one_line(command, cases / "bench_garbled_sizes.json", ["not JSON"])
     assert not list(tmp_path.iterdir())
@@ -154,8 +149,8 @@ def test_precharge_of_four_stages() -> None:
 # Rendered decks
 def test_rendered_decks(cases: Path, sizes, devices) -> None:
     netlist = cases / "bench_pump.spice"
-    decks = render_decks(sizes, devices, [netlist], read_pump_netlist([netlist], SKY130))
-    assert list(decks) == ["n4", "n3", "n2", "n1", "startup", "idle"]
+    decks = render_decks(sizes, devices, [netlist], saved_nodes([netlist], SKY130))
+    assert list(decks) == ["n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases"]
     for name, deck in decks.items():
         lines = deck.splitlines()
         print(name, lines[0])
@@ -196,11 +191,12 @@ def test_rendered_decks(cases: Path, sizes, devices) -> None:
 
 def test_command_writes_every_deck(cases: Path, design: Path, tmp_path: Path) -> None:
     status = benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                                devices=None, output=tmp_path / "benches"))
+                                                devices=None, output=tmp_path / "benches", load=None, only=None,
+                                                mode_window=None))
     written = sorted(path.name for path in (tmp_path / "benches").iterdir())
     print(written)
     assert status == 0
-    assert written == ["idle.sp", "n1.sp", "n2.sp", "n3.sp", "n4.sp", "startup.sp"]
+    assert written == ["idle.sp", "mode.sp", "n1.sp", "n2.sp", "n3.sp", "n4.sp", "phases.sp", "startup.sp"]
     assert (tmp_path / "benches" / "n2.sp").read_text().startswith("* n2: N=2 into 1 uA and 100 pF")
 
 
@@ -246,8 +242,9 @@ def test_efficiency_with_known_drift(tmp_path: Path, start: float, stop: float, 
     assert found == pytest.approx(percent, abs=1e-3)
 
 
-def vmax_deck(netlist: Path, stand_ins: Path) -> str:
-    block = render("bench_vmax.spice.j2", pairs=read_pump_netlist([netlist], SKY130), rating=1.95, suffix="")
+def stress_deck(netlist: Path, stand_ins: Path) -> str:
+    """A deck that saves the nodes the decks save and writes the raw file that the overstress check reads."""
+    block = render("bench_save.spice.j2", saved=saved_nodes([netlist], SKY130), sources=("vvdd",))
     return "\n".join([
         "* largest MOS voltage on a hand-made pump",
         f".include {netlist}",
@@ -260,39 +257,40 @@ def vmax_deck(netlist: Path, stand_ins: Path) -> str:
         "rn0 n0 0 1meg",
         "rdis dis 0 1meg",
         "xdut vdd vss clk n1 n0 dis vout charge_pump",
+        block,
         ".control",
         "tran 10n 3u",
-        "let vmax_v = 0",
-        'set vmax_at = "none"',
-        block,
-        "echo vmax_v = $&vmax_v",
-        "echo vmax_at $vmax_at",
+        "write stress.raw",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def test_vmax_finds_the_known_worst_pair(cases: Path, tmp_path: Path) -> None:
-    output = simulate(tmp_path, "vmax.sp", vmax_deck(cases / "bench_vmax_known.spice",
-                                                     cases / "bench_stand_in_devices.spice"))
-    assert figures(output)["vmax_v"] == pytest.approx(2.5, abs=1e-6)
-    assert "vmax_at xdut.xa.xm1 drain-source, xdut.high to vss" in output
+def test_saved_nodes_let_the_check_find_the_known_worst_pair(cases: Path, tmp_path: Path) -> None:
+    netlist = cases / "bench_vmax_known.spice"
+    simulate(tmp_path, "run.sp", stress_deck(netlist, cases / "bench_stand_in_devices.spice"))
+    (tmp_path / "cells.spice").write_text(netlist.read_text())
+    lines = "\n".join(stress_lines(tmp_path, SKY130, "charge_pump", []))
+    assert figures(lines)["vmax_v"] == pytest.approx(2.5, abs=1e-6)
+    assert "vmax_at xdut.xa.xm1 drain-source, xdut.high to vss, 2.5 V at 1 us in stress.raw" in lines
 
 
 @pytest.mark.parametrize("name, device", [("bench_vmax_larger_first.spice", "xdut.xfirst"),
                                           ("bench_vmax_larger_second.spice", "xdut.xsecond")])
-def test_vmax_picks_the_larger_of_two_violations(cases: Path, tmp_path: Path, name: str, device: str) -> None:
-    output = simulate(tmp_path, "vmax.sp", vmax_deck(cases / name, cases / "bench_stand_in_devices.spice"))
-    assert figures(output)["vmax_v"] == pytest.approx(2.6, abs=1e-6)
-    assert f"vmax_at {device} drain-gate" in output
+def test_check_picks_the_larger_of_two_violations(cases: Path, tmp_path: Path, name: str, device: str) -> None:
+    simulate(tmp_path, "run.sp", stress_deck(cases / name, cases / "bench_stand_in_devices.spice"))
+    (tmp_path / "cells.spice").write_text((cases / name).read_text())
+    lines = "\n".join(stress_lines(tmp_path, SKY130, "charge_pump", []))
+    assert figures(lines)["vmax_v"] == pytest.approx(2.6, abs=1e-6)
+    assert f"vmax_at {device} drain-gate" in lines
 
 
 # Whole decks on the hand-made pump
 def test_settled_deck_runs_to_the_known_output(cases: Path, sizes, devices, tmp_path: Path) -> None:
     netlist = cases / "bench_pump.spice"
-    deck = render_settled(sizes, [netlist], read_pump_netlist([netlist], SKY130), Count(4),
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4),
                           settled_taps(sizes, devices, 4))
-    output = simulate(tmp_path, "n4.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     found = figures(output)
 
     # 5.7 V less 30 kOhm times 1 uA, drawn five times over from 1.2 V
@@ -300,23 +298,29 @@ def test_settled_deck_runs_to_the_known_output(cases: Path, sizes, devices, tmp_
     assert abs(found["drift_uv"]) <= 100 and 11 <= found["cycles"] < 300
     assert found["efficiency"] == pytest.approx(100 * 5.67 / 6.0, abs=0.1)
     assert found["ripple_mv"] < 1
-    assert found["vmax_v"] == pytest.approx(5.67, abs=0.05) and "vmax_at xdut.xmout drain-source" in output
+    assert "vmax_v" not in found
+    stress = checked(tmp_path, netlist)
+    assert stress["vmax_v"] == pytest.approx(5.67, abs=0.05) and stress["vmax_over"] > 0
 
 
 def test_settled_deck_withholds_figures_off_count(cases: Path, sizes, devices, tmp_path: Path) -> None:
     netlist = cases / "bench_pump_stuck.spice"
-    deck = render_settled(sizes, [netlist], read_pump_netlist([netlist], SKY130), Count(4),
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4),
                           settled_taps(sizes, devices, 4))
-    output = simulate(tmp_path, "n4.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
-    assert "vout" not in figures(output) and "vmax_v" in figures(output)
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    assert "vout" not in figures(output) and "vmax_v" in checked(tmp_path, netlist)
     assert "count check: xdut.byp_2 strays by 0.6 V from 0 V" in output
 
 
 def test_idle_deck_measures_both_counts(cases: Path, sizes, tmp_path: Path) -> None:
     netlist = cases / "bench_pump.spice"
-    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
-                                                   cases / "bench_stand_in_devices.spice"))
+    deck = render_idle(sizes, [netlist], saved_nodes([netlist], SKY130))
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     found = figures(output)
+
+    # An operating point per count, each written for the overstress check
+    assert sorted(path.name for path in tmp_path.glob("stress*.raw")) == ["stress_n1.raw", "stress_n4.raw"]
+    assert "vmax_v" in checked(tmp_path, netlist)
 
     # 1 nA, and 1 nA more for each count bit
     assert found["ivdd_n4_na"] == pytest.approx(3.0, abs=1e-3)
@@ -332,8 +336,8 @@ def test_idle_deck_measures_both_counts(cases: Path, sizes, tmp_path: Path) -> N
 ])
 def test_idle_deck_withholds_figures(cases: Path, sizes, tmp_path: Path, name: str, reasons: list[str]) -> None:
     netlist = cases / name
-    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
-                                                   cases / "bench_stand_in_devices.spice"))
+    deck = render_idle(sizes, [netlist], saved_nodes([netlist], SKY130))
+    output = simulate(tmp_path, "idle.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     assert "ivdd_n4_na" not in figures(output) and "ivdd_n1_na" not in figures(output)
     for reason in reasons:
         assert reason in output
@@ -343,8 +347,8 @@ def test_idle_deck_withholds_figures(cases: Path, sizes, tmp_path: Path, name: s
                                            ("bench_pump_ground_inside.spice", True)])
 def test_balance_check_at_its_limit(cases: Path, sizes, tmp_path: Path, name: str, printed: bool) -> None:
     netlist = cases / name
-    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
-                                                   cases / "bench_stand_in_devices.spice"))
+    deck = render_idle(sizes, [netlist], saved_nodes([netlist], SKY130))
+    output = simulate(tmp_path, "idle.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     found = figures(output)
     assert ("ivdd_n4_na" in found) is printed and ("ivdd_n1_na" in found) is printed
     if not printed:
@@ -354,26 +358,29 @@ def test_balance_check_at_its_limit(cases: Path, sizes, tmp_path: Path, name: st
 @pytest.mark.parametrize("name, printed", [("bench_pump_byp_past.spice", False), ("bench_pump_byp_inside.spice", True)])
 def test_rail_check_at_its_limit(cases: Path, sizes, tmp_path: Path, name: str, printed: bool) -> None:
     netlist = cases / name
-    output = simulate(tmp_path, "idle.sp", wrapped(render_idle(sizes, [netlist]), netlist,
-                                                   cases / "bench_stand_in_devices.spice"))
+    deck = render_idle(sizes, [netlist], saved_nodes([netlist], SKY130))
+    output = simulate(tmp_path, "idle.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     found = figures(output)
     assert ("ivdd_n4_na" in found) is printed and ("ivdd_n1_na" in found) is printed
 
 
 def test_startup_deck_times_the_known_rise(cases: Path, sizes, devices, tmp_path: Path) -> None:
     netlist = cases / "bench_pump.spice"
-    deck = render_startup(sizes, [netlist], read_pump_netlist([netlist], SKY130), settled_taps(sizes, devices, 4))
-    output = simulate(tmp_path, "startup.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+    deck = render_startup(sizes, [netlist], saved_nodes([netlist], SKY130), settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     found = figures(output)
 
     # From 0 V at t = 0 towards 5.67 V with 30 kOhm and 100 pF: 90 % at 3 us * ln 10, less the 0.5 us to the first edge
     assert found["rise_us"] == pytest.approx(3 * 2.302585 - 0.5, abs=0.02)
-    assert found["vmax_v"] == pytest.approx(5.67, abs=0.05)
+
+    # Both runs are written, and the settling run's precharged 5.67 V is the largest voltage
+    assert sorted(path.name for path in tmp_path.glob("stress*.raw")) == ["stress_settling.raw", "stress_startup.raw"]
+    assert checked(tmp_path, netlist)["vmax_v"] == pytest.approx(5.67, abs=0.05)
 
 
 def test_startup_deck_fails_past_the_cycle_limit(cases: Path, sizes, devices, tmp_path: Path) -> None:
     netlist = cases / "bench_pump_slow.spice"
-    deck = render_startup(sizes, [netlist], read_pump_netlist([netlist], SKY130), settled_taps(sizes, devices, 4))
+    deck = render_startup(sizes, [netlist], saved_nodes([netlist], SKY130), settled_taps(sizes, devices, 4))
     output = simulate(tmp_path, "startup.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     assert "rise_us" not in figures(output)
     assert re.search(r"rise_us not printed: vout reached only \S+ V of the \S+ V target in 300 cycles", output)
@@ -381,8 +388,116 @@ def test_startup_deck_fails_past_the_cycle_limit(cases: Path, sizes, devices, tm
 
 def test_settled_deck_stops_without_operating_point(cases: Path, sizes, devices, tmp_path: Path) -> None:
     netlist = cases / "bench_pump_no_op.spice"
-    deck = render_settled(sizes, [netlist], read_pump_netlist([netlist], SKY130), Count(4),
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4),
                           settled_taps(sizes, devices, 4))
     output = simulate(tmp_path, "n4.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     assert "The operating point could not be simulated" in output
     assert not {"vout", "ripple_mv", "drift_uv", "cycles", "efficiency", "vmax_v"} & set(figures(output))
+
+
+# Mode changes
+def test_mode_runs_and_their_timeline() -> None:
+    runs = {run.name: run for run in mode_runs()}
+    for run in runs.values():
+        print(run.name, run.stop, [(change.old, change.new, change.n_time, change.rise, change.fall, change.end)
+                                   for change in run.changes])
+    assert list(runs) == ["down1_early", "down1_late", "down3_early", "down3_late", "short_pulse", "load_200p"]
+    assert [(c.old, c.new) for c in runs["down1_early"].changes] == [(4, 1), (1, 4)]
+    assert [(c.old, c.new) for c in runs["down3_late"].changes] == [(4, 3)]
+
+    # n set 2.5 us before dis rises, or 2 us before it falls; the second change starts after the first one's window
+    early, back = runs["down1_early"].changes
+    assert early.n_time == pytest.approx(2.75e-6) and early.rise == pytest.approx(5.25e-6)
+    assert early.fall == pytest.approx(19.25e-6) and early.end == pytest.approx(29.25e-6)
+    assert back.rise == pytest.approx(32.5e-6) and back.n_time == pytest.approx(30e-6) and back.n_time > early.end
+    late = runs["down1_late"].changes[0]
+    assert late.rise < late.n_time < late.fall and late.n_time == pytest.approx(17.25e-6)
+
+    # A 1 us pulse and 200 pF, each held past dis by the detector for a longer window
+    assert runs["short_pulse"].changes[0].pulse == pytest.approx(1e-6)
+    assert runs["load_200p"].load_farads == pytest.approx(200e-12)
+    assert runs["short_pulse"].changes[0].window > early.window
+
+    # Only changes from a charged N=4 with the 100 pF pulse give the datasheet's discharge time
+    counted = [(run.name, index) for run in runs.values() for index, change in enumerate(run.changes) if change.counted]
+    assert counted == [("down1_early", 0), ("down1_late", 0), ("down3_early", 0), ("down3_late", 0), ("load_200p", 0)]
+
+    # Nodes that the discharge brings down: every tap from N=4, vout alone from N=1
+    assert early.charged == ["xdut.out_1", "xdut.out_2", "xdut.out_3", "vout"] and back.charged == ["vout"]
+
+
+def test_mode_parameters_keep_each_waveform_in_order() -> None:
+    for run in mode_runs():
+        values = dict(run.parameters)
+        print(run.name, values)
+        times = [float(values[name]) for name in ("tr_1", "tf_1", "tr_2", "tf_2")]
+        assert times == sorted(times) and len(set(times)) == 4
+        assert float(values["tn_1"]) < float(values["tn_2"])
+        if len(run.changes) == 1:
+            assert float(values["tn_2"]) > run.stop and float(values["tr_2"]) > run.stop
+
+
+def test_rendered_mode_deck(cases: Path, sizes, devices) -> None:
+    netlist = cases / "bench_pump.spice"
+    deck = render_decks(sizes, devices, [netlist], saved_nodes([netlist], SKY130))["mode"]
+    lines = deck.splitlines()
+    assert lines[0].startswith("* mode: count changes through dis") and ".options reltol=1m" in lines
+    assert ".param load_farads=1e-10 tn_1=2.75e-06 hi_1=0 lo_1=0 tr_1=5.25e-06 tf_1=1.925e-05" in deck
+    assert "cload vout 0 {load_farads}" in lines and ".ic v(vout)=" in deck and ".ic v(xdut.lat_1)={vdd}" in lines
+
+    # Each run resets with its parameters, runs, and writes its own raw file for the overstress check
+    for run in mode_runs():
+        assert f"write stress_{run.name}.raw" in lines and f"tran 10n {run.stop * 1e6:g}u" in lines
+    assert "alterparam load_farads=2e-10" in lines and lines.count("reset") == 5
+    assert ".save v(xdut.byp_3)" in lines and ".save v(xdut.hold)" in lines
+
+    # The checks: n with dis low, the discharge, the release and the new count, each counted as an error
+    assert "meas tran discharged when highest=$&vlimit fall=1 from=5.25u" in lines
+    assert "  echo down1_early_c2_vout_discharge_us = $&node_us" in lines
+    assert "  echo down1_early_c2_out_1_discharge_us = $&node_us" not in lines
+    assert "  meas tran held_max max v(xdut.byp_3) from=5.27u to=$&released" in lines
+
+    # A crossing that a measure does not find counts as a failed check, never as an earlier change's value
+    changes = sum(len(run.changes) for run in mode_runs())
+    assert changes == 8 and lines.count("let discharged = -1") == lines.count("let released = -1") == changes
+    assert "  echo mode check: the hold did not release in load_200p_c1" in lines
+    assert "echo down3_late_c1_dis_low_shift_mv = $&shift_mv" not in lines
+    assert "echo down3_early_c1_dis_low_shift_mv = $&shift_mv" in lines
+    assert lines[-5:] == ["echo discharge_us = $discharge_text", "echo discharge_200p_us = $discharge_big_text",
+                          "echo errors = $errors_text", ".endc", ".end"]
+
+
+def test_loaded_decks_precharge_at_the_model_for_that_load(cases: Path, sizes, devices) -> None:
+    netlist = cases / "bench_pump.spice"
+    saved = saved_nodes([netlist], SKY130)
+    light, heavy = (render_decks(sizes, devices, [netlist], saved, load)["n4"] for load in (0.1e-6, 10e-6))
+    assert "iload vout 0 dc 100n" in light and "iload vout 0 dc 10u" in heavy
+    assert "N=4 into 10 uA and 100 pF" in heavy.splitlines()[0]
+    light_out = settled_taps(sizes, devices, 4, 0.1e-6)[3]
+    heavy_out = settled_taps(sizes, devices, 4, 10e-6)[3]
+    print(light_out, heavy_out)
+    assert light_out > heavy_out + 2 and f".ic v(vout)={heavy_out:.4f}" in heavy
+
+    # Just past either end of the sweep fails
+    for load in (0.099e-6, 10.1e-6):
+        with pytest.raises(TayliftError, match="outside 1e-07 to 1e-05 A"):
+            render_decks(sizes, devices, [netlist], saved, load)
+
+
+@pytest.mark.parametrize("load, only, words", [(None, "n4,nine", "no bench nine"),
+                                               (2e-6, "n4,idle", "--load applies to n1, n2, n3, n4 alone")])
+def test_command_refuses_wrong_choices(cases: Path, design: Path, tmp_path: Path, load, only: str, words: str
+                                       ) -> None:
+    with pytest.raises(TayliftError, match=words):
+        benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
+                                           devices=None, output=tmp_path, load=load, only=only, mode_window=None))
+    assert not list(tmp_path.iterdir())
+
+
+def test_mode_window_for_characterisation(cases: Path, sizes, devices, design: Path, tmp_path: Path) -> None:
+    runs = {run.name: run for run in mode_runs(300e-6)}
+    assert runs["down3_early"].changes[0].window == pytest.approx(300e-6)
+    assert runs["short_pulse"].changes[0].window == pytest.approx(300e-6)
+    with pytest.raises(TayliftError, match="mode window 9e-06 s is outside 1e-05 to 0.0005 s"):
+        benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
+                                           devices=None, output=tmp_path, load=None, only="mode", mode_window=9e-6))

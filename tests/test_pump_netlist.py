@@ -60,15 +60,15 @@ CELL_COUNTS = {
     "cp_buffer": {NMOS: 2, PMOS: 2},
     "cp_slow_buffer": {NMOS: 2, PMOS: 2},
     "cp_driver": {NMOS: 2, PMOS: 2},
-    "cp_bypass_stage": {NMOS: 2, PMOS: 6, MIM: 2},
-    "cp_top_stage": {NMOS: 2, PMOS: 3, MIM: 2},
-    "charge_pump": {NMOS: 6 + 12 + 26 + 71, PMOS: 6 + 4 + 20, "cp_inv": 22, "cp_nand2": 13, "cp_nor2": 4,
-                    "cp_delay_inv": 4, "cp_gate_nand2": 4, "cp_gate_nor2": 4, "cp_buffer": 3, "cp_slow_buffer": 1,
+    "cp_bypass_stage": {NMOS: 2, PMOS: 8, MIM: 2},
+    "cp_top_stage": {NMOS: 2, PMOS: 5, MIM: 2},
+    "charge_pump": {NMOS: 6 + 12 + 26 + 71, PMOS: 6 + 4 + 24, "cp_inv": 22, "cp_nand2": 13, "cp_nor2": 6,
+                    "cp_delay_inv": 4, "cp_gate_nand2": 4, "cp_gate_nor2": 4, "cp_buffer": 3, "cp_slow_buffer": 2,
                     "cp_driver": 8, "cp_bypass_stage": 3, "cp_top_stage": 1},
 }
 
 # Every device of the flattened pump
-FLAT_COUNTS = {NMOS: 223, PMOS: 151, MIM: 8}
+FLAT_COUNTS = {NMOS: 229, PMOS: 169, MIM: 8}
 
 
 @pytest.fixture(scope="module")
@@ -179,7 +179,7 @@ def test_flat_names_from_the_top(circuit: CircuitSizes) -> None:
     assert devices["xdut.xs2.xmb"].nodes == ("xdut.out_1", "xdut.g_2", "xdut.out_2", "xdut.out_2")
     assert devices["xdut.xs4.xmp1"].nodes == ("xdut.xs4.a", "xdut.xs4.b", "vout", "vout")
     assert devices["xdut.xpa1.xmn2"].nodes == ("xdut.pa_1", "xdut.xpa1.x1", "vss", "vss")
-    assert devices["xdut.xmtn1"].nodes == ("xdut.lat_1", "dis", "n1", "vss")
+    assert devices["xdut.xmtn1"].nodes == ("xdut.lat_1", "xdut.open", "n1", "vss")
     assert devices["xdut.xs1.xc2"].device == circuit.pump.mim
 
     # Without a prefix the names start at the top cell's instances

@@ -15,6 +15,227 @@ vn0 n0 0 dc {count_n0 * vdd}
 * Pump, with no load
 xdut vdd vss clk n1 n0 dis vout charge_pump
 
+* Save the source currents that the figures read and every node at a MOS or MIM terminal, which the overstress check
+* (taylift stress) reads from the raw files that the deck writes
+.save i(vvdd) i(vvss) i(vclk) i(vdis) i(vn1) i(vn0)
+.save v(xdut.clk_n)
+.save v(clk)
+.save v(vdd)
+.save v(xdut.run)
+.save v(xdut.xcg.x)
+.save v(vss)
+.save v(xdut.clk_i)
+.save v(xdut.ph1_n)
+.save v(xdut.ph2_nd)
+.save v(xdut.xna.x)
+.save v(xdut.ph2_n)
+.save v(xdut.ph1_nd)
+.save v(xdut.xnb.x)
+.save v(xdut.ph1_d1)
+.save v(xdut.xb1.x)
+.save v(xdut.ph1_nb)
+.save v(xdut.ph2_d1)
+.save v(xdut.xb2.x)
+.save v(xdut.ph2_nb)
+.save v(xdut.dis_b)
+.save v(dis)
+.save v(xdut.xon.x)
+.save v(xdut.open)
+.save v(xdut.open_b)
+.save v(xdut.lat_1)
+.save v(n1)
+.save v(xdut.latb_1)
+.save v(xdut.cnt_1)
+.save v(xdut.fbp_1)
+.save v(xdut.fbn_1)
+.save v(xdut.lat_0)
+.save v(n0)
+.save v(xdut.latb_0)
+.save v(xdut.cnt_0)
+.save v(xdut.fbp_0)
+.save v(xdut.fbn_0)
+.save v(xdut.done_b)
+.save v(xdut.done_raw)
+.save v(xdut.done)
+.save v(xdut.clear_b)
+.save v(xdut.xrn.x)
+.save v(xdut.clear)
+.save v(xdut.xh1.x)
+.save v(xdut.hold_b)
+.save v(xdut.hold)
+.save v(xdut.xh2.x)
+.save v(xdut.xhr.x)
+.save v(xdut.late)
+.save v(xdut.sel_1)
+.save v(xdut.xc1.x)
+.save v(xdut.sel_2)
+.save v(xdut.xc3.x)
+.save v(xdut.sel_3)
+.save v(xdut.bypb_1)
+.save v(xdut.xe1.x)
+.save v(xdut.byp_1)
+.save v(xdut.stopx_1)
+.save v(xdut.xk1.x)
+.save v(xdut.run_1)
+.save v(xdut.stop_1)
+.save v(xdut.bypb_2)
+.save v(xdut.xe2.x)
+.save v(xdut.byp_2)
+.save v(xdut.stopx_2)
+.save v(xdut.xk2.x)
+.save v(xdut.run_2)
+.save v(xdut.stop_2)
+.save v(xdut.bypb_3)
+.save v(xdut.xe3.x)
+.save v(xdut.byp_3)
+.save v(xdut.stopx_3)
+.save v(xdut.xk3.x)
+.save v(xdut.run_3)
+.save v(xdut.stop_3)
+.save v(xdut.xr4.x)
+.save v(xdut.run_4)
+.save v(xdut.stop_4)
+.save v(xdut.xga1.x)
+.save v(xdut.ga_1)
+.save v(xdut.gb_1)
+.save v(xdut.xgb1.x)
+.save v(xdut.xpa1.x1)
+.save v(xdut.pa_1)
+.save v(xdut.xpb1.x1)
+.save v(xdut.pb_1)
+.save v(xdut.xga2.x)
+.save v(xdut.ga_2)
+.save v(xdut.gb_2)
+.save v(xdut.xgb2.x)
+.save v(xdut.xpa2.x1)
+.save v(xdut.pa_2)
+.save v(xdut.xpb2.x1)
+.save v(xdut.pb_2)
+.save v(xdut.xga3.x)
+.save v(xdut.ga_3)
+.save v(xdut.gb_3)
+.save v(xdut.xgb3.x)
+.save v(xdut.xpa3.x1)
+.save v(xdut.pa_3)
+.save v(xdut.xpb3.x1)
+.save v(xdut.pb_3)
+.save v(xdut.xga4.x)
+.save v(xdut.ga_4)
+.save v(xdut.gb_4)
+.save v(xdut.xgb4.x)
+.save v(xdut.xpa4.x1)
+.save v(xdut.pa_4)
+.save v(xdut.xpb4.x1)
+.save v(xdut.pb_4)
+.save v(xdut.xs1.a)
+.save v(xdut.xs1.b)
+.save v(xdut.out_1)
+.save v(xdut.h_1)
+.save v(xdut.g_1)
+.save v(xdut.xs2.a)
+.save v(xdut.xs2.b)
+.save v(xdut.out_2)
+.save v(xdut.h_2)
+.save v(xdut.g_2)
+.save v(xdut.xs3.a)
+.save v(xdut.xs3.b)
+.save v(xdut.out_3)
+.save v(xdut.h_3)
+.save v(xdut.g_3)
+.save v(xdut.xs4.a)
+.save v(xdut.xs4.b)
+.save v(vout)
+.save v(xdut.h_4)
+.save v(xdut.ps1_0)
+.save v(xdut.ps1_1)
+.save v(xdut.ps2_0)
+.save v(xdut.ps2_1)
+.save v(xdut.ps2_2)
+.save v(xdut.ps3_0)
+.save v(xdut.ps3_1)
+.save v(xdut.ps3_2)
+.save v(xdut.ps3_3)
+.save v(xdut.xen.x)
+.save v(xdut.dch)
+.save v(xdut.xel.x)
+.save v(xdut.c_1)
+.save v(xdut.hs1_0)
+.save v(xdut.hs1_1)
+.save v(xdut.c_2)
+.save v(xdut.hs2_0)
+.save v(xdut.hs2_1)
+.save v(xdut.hs2_2)
+.save v(xdut.c_3)
+.save v(xdut.hs3_0)
+.save v(xdut.hs3_1)
+.save v(xdut.hs3_2)
+.save v(xdut.hs3_3)
+.save v(xdut.c_4)
+.save v(xdut.hs4_0)
+.save v(xdut.hs4_1)
+.save v(xdut.hs4_2)
+.save v(xdut.hs4_3)
+.save v(xdut.hs4_4)
+.save v(xdut.dch_b)
+.save v(xdut.vref)
+.save v(xdut.rr)
+.save v(xdut.rr_0)
+.save v(xdut.sense_r)
+.save v(xdut.pref)
+.save v(xdut.e_1)
+.save v(xdut.gd_1)
+.save v(xdut.gs1_0)
+.save v(xdut.gs1_1)
+.save v(xdut.r_1)
+.save v(xdut.rs1_0)
+.save v(xdut.rs1_1)
+.save v(xdut.sense_1)
+.save v(xdut.done_1)
+.save v(xdut.e_2)
+.save v(xdut.gd_2)
+.save v(xdut.gs2_0)
+.save v(xdut.gs2_1)
+.save v(xdut.gs2_2)
+.save v(xdut.r_2)
+.save v(xdut.rs2_0)
+.save v(xdut.rs2_1)
+.save v(xdut.rs2_2)
+.save v(xdut.sense_2)
+.save v(xdut.done_2)
+.save v(xdut.e_3)
+.save v(xdut.gd_3)
+.save v(xdut.gs3_0)
+.save v(xdut.gs3_1)
+.save v(xdut.gs3_2)
+.save v(xdut.gs3_3)
+.save v(xdut.r_3)
+.save v(xdut.rs3_0)
+.save v(xdut.rs3_1)
+.save v(xdut.rs3_2)
+.save v(xdut.rs3_3)
+.save v(xdut.sense_3)
+.save v(xdut.done_3)
+.save v(xdut.e_4)
+.save v(xdut.gd_4)
+.save v(xdut.gs4_0)
+.save v(xdut.gs4_1)
+.save v(xdut.gs4_2)
+.save v(xdut.gs4_3)
+.save v(xdut.gs4_4)
+.save v(xdut.r_4)
+.save v(xdut.rs4_0)
+.save v(xdut.rs4_1)
+.save v(xdut.rs4_2)
+.save v(xdut.rs4_3)
+.save v(xdut.rs4_4)
+.save v(xdut.sense_4)
+.save v(xdut.done_4)
+.save v(xdut.done_12)
+.save v(xdut.xda.x)
+.save v(xdut.done_34)
+.save v(xdut.xdb.x)
+.save v(xdut.xdc.x)
+
 * Count of the first operating point, changed for the second by alterparam
 .param count_n1=1 count_n0=1 bypass_1=0 bypass_2=0 bypass_3=0
 
@@ -57,6 +278,7 @@ set num_threads=1
 optran 1 0 1 0 1u 0
 op
 if length(v(vdd)) eq 1
+  write stress_n4.raw
 * Check that the latch and decoder nodes held their rails for N=4
 let count_errors = 0
 let rail = vecmin(v(vdd))
@@ -145,6 +367,7 @@ reset
 optran 1 0 1 0 1u 0
 op
 if length(v(vdd)) eq 1
+  write stress_n1.raw
 * Check that the latch and decoder nodes held their rails for N=1
 let count_errors = 0
 let rail = vecmin(v(vdd))

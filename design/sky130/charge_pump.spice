@@ -248,7 +248,17 @@ xC2
 + w='20' l='20' mf='7' m='7' 
 
 xMH
-+ h b a out 
++ h in a out 
++ sky130_fd_pr__pfet_01v8
++ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xMD
++ b h out out 
++ sky130_fd_pr__pfet_01v8
++ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xME
++ in h a out 
 + sky130_fd_pr__pfet_01v8
 + w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
@@ -304,7 +314,17 @@ xC2
 + w='20' l='20' mf='7' m='7' 
 
 xMH
-+ h b a out 
++ h in a out 
++ sky130_fd_pr__pfet_01v8
++ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xMD
++ b h out out 
++ sky130_fd_pr__pfet_01v8
++ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xME
++ in h a out 
 + sky130_fd_pr__pfet_01v8
 + w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
@@ -380,13 +400,25 @@ xDI
 * No parameters
 
 
+xON
++ dis_b run open vdd vss 
++ cp_nor2
+* No parameters
+
+
+xOI
++ open open_b vdd vss 
++ cp_inv
+* No parameters
+
+
 xMTN1
-+ lat_1 dis n1 vss 
++ lat_1 open n1 vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='0.15' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMTP1
-+ lat_1 dis_b n1 vdd 
++ lat_1 open_b n1 vdd 
 + sky130_fd_pr__pfet_01v8
 + w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
@@ -403,7 +435,7 @@ xL1B
 
 
 xMFP1A
-+ fbp_1 dis vdd vdd 
++ fbp_1 open vdd vdd 
 + sky130_fd_pr__pfet_01v8
 + w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
@@ -418,17 +450,17 @@ xMFN1B
 + w='0.42' l='0.15' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMFN1A
-+ fbn_1 dis_b vss vss 
++ fbn_1 open_b vss vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='0.15' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMTN0
-+ lat_0 dis n0 vss 
++ lat_0 open n0 vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='0.15' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMTP0
-+ lat_0 dis_b n0 vdd 
++ lat_0 open_b n0 vdd 
 + sky130_fd_pr__pfet_01v8
 + w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
@@ -445,7 +477,7 @@ xL0B
 
 
 xMFP0A
-+ fbp_0 dis vdd vdd 
++ fbp_0 open vdd vdd 
 + sky130_fd_pr__pfet_01v8
 + w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
@@ -460,7 +492,7 @@ xMFN0B
 + w='0.42' l='0.15' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMFN0A
-+ fbn_0 dis_b vss vss 
++ fbn_0 open_b vss vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='0.15' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
@@ -501,8 +533,8 @@ xH2
 
 
 xHR
-+ hold run vdd vss 
-+ cp_inv
++ hold late run vdd vss 
++ cp_nor2
 * No parameters
 
 
@@ -812,6 +844,12 @@ xEN
 * No parameters
 
 
+xEL
++ dch late vdd vss 
++ cp_slow_buffer
+* No parameters
+
+
 xMQ1
 + vdd h_1 out_1 out_1 
 + sky130_fd_pr__pfet_01v8
@@ -841,6 +879,11 @@ xMHS12
 + hs1_1 dch vss vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='4' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xMQ1R
++ hs1_1 dch vdd vdd 
++ sky130_fd_pr__pfet_01v8
++ w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
 xMQ2
 + out_1 h_2 out_2 out_2 
@@ -876,6 +919,11 @@ xMHS23
 + hs2_2 dch vss vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='4' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xMQ2R
++ hs2_2 dch vdd vdd 
++ sky130_fd_pr__pfet_01v8
++ w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
 xMQ3
 + out_2 h_3 out_3 out_3 
@@ -916,6 +964,11 @@ xMHS34
 + hs3_3 dch vss vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='4' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xMQ3R
++ hs3_3 dch vdd vdd 
++ sky130_fd_pr__pfet_01v8
++ w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
 xMQ4
 + out_3 h_4 vout vout 
@@ -961,6 +1014,11 @@ xMHS45
 + hs4_4 dch vss vss 
 + sky130_fd_pr__nfet_01v8
 + w='0.42' l='4' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
+
+xMQ4R
++ hs4_4 dch vdd vdd 
++ sky130_fd_pr__pfet_01v8
++ w='0.84' l='0.25' ad='0.2436' as='0.2436' pd='2.26' ps='2.26' 
 
 xENB
 + dch dch_b vdd vss 

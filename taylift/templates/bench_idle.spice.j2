@@ -15,6 +15,8 @@ vn0 n0 0 dc {count_n0 * vdd}
 * Pump, with no load
 xdut vdd vss clk n1 n0 dis vout charge_pump
 
+{% include "bench_save.spice.j2" %}
+
 * Count of the first operating point, changed for the second by alterparam
 .param {% for name, value in points[0].parameters %}{{ name }}={{ value }}{{ " " if not loop.last }}{% endfor %}
 
@@ -47,6 +49,7 @@ reset
 optran 1 0 1 0 1u 0
 op
 if length(v(vdd)) eq 1
+  write stress_n{{ count.stages }}.raw
 {% include "bench_count.spice.j2" %}
 {% for node, level in count.levels() %}
   let level = v({{ node }})

@@ -9,6 +9,8 @@
 
 {% include "bench_sources.spice.j2" %}
 
+{% include "bench_save.spice.j2" %}
+
 * Set the count with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
 * stopped until the detector reports them discharged
 {% for node, value in latch %}
@@ -41,10 +43,8 @@ let ripple_mv = 1e3 * ripple_pp
 
 {% include "bench_count.spice.j2" %}
 
-* Find the largest voltage between two terminals of any MOS, against a rating of {{ rating }} V
-let vmax_v = 0
-set vmax_at = "none"
-{% include "bench_vmax.spice.j2" %}
+* Write the whole run's saved nodes for the overstress check, which prints vmax_v after the run
+write stress.raw
 
 * Print the figures, settled or not, for the count that the bench stands for
 if count_errors eq 0
@@ -58,7 +58,5 @@ if count_errors eq 0
 else
   echo figures not printed: the latch or decoder left N={{ count.stages }}
 end
-echo vmax_v = $&vmax_v
-echo vmax_at $vmax_at
 .endc
 .end

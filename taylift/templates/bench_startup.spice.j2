@@ -9,6 +9,8 @@
 
 {% include "bench_sources.spice.j2" %}
 
+{% include "bench_save.spice.j2" %}
+
 * Set the count with .ic on the latch for both runs
 {% for node, value in latch %}
 .ic v({{ node }})={{ value }}
@@ -48,21 +50,19 @@ tran {{ step | spice }} {{ startup_stop | spice }}
 set startup_plot = $curplot
 echo progress: start-up run in $startup_plot
 
-* Check the count and find the largest voltage between two terminals of any MOS over both runs, against a rating
-* of {{ rating }} V
+* Check the count over both runs, and write each run's saved nodes for the overstress check, which prints vmax_v
+* after the deck
 set errors_text = 0
-set vmax_text = 0
-set vmax_at = "none"
 foreach run_plot $settling_plot $startup_plot
 setplot $run_plot
 {% include "bench_count.spice.j2" %}
 let count_errors = count_errors + $errors_text
 set errors_text = $&count_errors
-let vmax_v = $vmax_text
-{% include "bench_vmax.spice.j2" %}
-set vmax_text = $&vmax_v
 end
+setplot $settling_plot
+write stress_settling.raw
 setplot $startup_plot
+write stress_startup.raw
 
 * Print the rise time from the first clock edge, for a crossing within the cycle limit and with the count held
 let target = $target_volts
@@ -79,7 +79,5 @@ else
     echo rise_us not printed: the latch or decoder left N={{ count.stages }}
   end
 end
-echo vmax_v = $vmax_text
-echo vmax_at $vmax_at
 .endc
 .end

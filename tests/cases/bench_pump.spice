@@ -1,9 +1,15 @@
 * Hand-made charge_pump for the bench deck tests. The count nodes follow n1 and n0, the supply draws 1 nA more for
 * each count bit, the output is a Norton source of 5.7 V behind 30 kOhm fed by five times its current from vdd, and
-* one MOS sees the output against vss.
-.subckt bench_stage in out
+* one MOS sees the output against vss. Each stage and a stand-in driver share its plates, as the phases deck needs.
+.subckt bench_stage in out pa pb
 ra a in 1meg
 rb b out 1meg
+cpa a pa 1f
+cpb b pb 1f
+.ends
+
+.subckt bench_driver y
+ry y 0 1meg
 .ends
 
 .subckt charge_pump vdd vss clk n1 n0 dis vout
@@ -27,10 +33,18 @@ bin vdd vss i=5 * (5.7 - v(vout)) / 30k
 rout1 out_1 vdd 1meg
 rout2 out_2 vdd 1meg
 rout3 out_3 vdd 1meg
-xs1 vdd out_1 bench_stage
-xs2 out_1 out_2 bench_stage
-xs3 out_2 out_3 bench_stage
-xs4 out_3 vout bench_stage
+xs1 vdd out_1 pa_1 pb_1 bench_stage
+xpa1 pa_1 bench_driver
+xpb1 pb_1 bench_driver
+xs2 out_1 out_2 pa_2 pb_2 bench_stage
+xpa2 pa_2 bench_driver
+xpb2 pb_2 bench_driver
+xs3 out_2 out_3 pa_3 pb_3 bench_stage
+xpa3 pa_3 bench_driver
+xpb3 pb_3 bench_driver
+xs4 out_3 vout pa_4 pb_4 bench_stage
+xpa4 pa_4 bench_driver
+xpb4 pb_4 bench_driver
 rg1 g_1 vss 1meg
 rg2 g_2 vss 1meg
 rg3 g_3 vss 1meg

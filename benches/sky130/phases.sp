@@ -1,0 +1,503 @@
+* phases: least gap between the plates of each stage at N=4 into 1 uA and 100 pF, precharged; generated from design/sky130/charge_pump.json and design/sky130/charge_pump.spice by taylift benches, do not edit
+
+* Tighten reltol from the default 1e-3, which moves the gap by up to 0.5 ns
+.options reltol=50u
+
+* Raise the operating point's Newton iteration limit from 100 to 1000, which the precharged pump needed at a
+* tighter reltol
+.options itl1=1000
+
+* Supply, clock and count inputs
+vvdd vdd 0 dc {vdd}
+vvss vss 0 dc 0
+vclk clk 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)
+vdis dis 0 dc 0
+vn1 n1 0 dc {vdd}
+vn0 n0 0 dc {vdd}
+
+* Load
+iload vout 0 dc 1u
+cload vout 0 100p
+
+* Pump
+xdut vdd vss clk n1 n0 dis vout charge_pump
+
+* Save the source currents that the figures read and every node at a MOS or MIM terminal, which the overstress check
+* (taylift stress) reads from the raw files that the deck writes
+.save i(vvdd) i(vvss) i(vclk) i(vdis) i(vn1) i(vn0)
+.save v(xdut.clk_n)
+.save v(clk)
+.save v(vdd)
+.save v(xdut.run)
+.save v(xdut.xcg.x)
+.save v(vss)
+.save v(xdut.clk_i)
+.save v(xdut.ph1_n)
+.save v(xdut.ph2_nd)
+.save v(xdut.xna.x)
+.save v(xdut.ph2_n)
+.save v(xdut.ph1_nd)
+.save v(xdut.xnb.x)
+.save v(xdut.ph1_d1)
+.save v(xdut.xb1.x)
+.save v(xdut.ph1_nb)
+.save v(xdut.ph2_d1)
+.save v(xdut.xb2.x)
+.save v(xdut.ph2_nb)
+.save v(xdut.dis_b)
+.save v(dis)
+.save v(xdut.xon.x)
+.save v(xdut.open)
+.save v(xdut.open_b)
+.save v(xdut.lat_1)
+.save v(n1)
+.save v(xdut.latb_1)
+.save v(xdut.cnt_1)
+.save v(xdut.fbp_1)
+.save v(xdut.fbn_1)
+.save v(xdut.lat_0)
+.save v(n0)
+.save v(xdut.latb_0)
+.save v(xdut.cnt_0)
+.save v(xdut.fbp_0)
+.save v(xdut.fbn_0)
+.save v(xdut.done_b)
+.save v(xdut.done_raw)
+.save v(xdut.done)
+.save v(xdut.clear_b)
+.save v(xdut.xrn.x)
+.save v(xdut.clear)
+.save v(xdut.xh1.x)
+.save v(xdut.hold_b)
+.save v(xdut.hold)
+.save v(xdut.xh2.x)
+.save v(xdut.xhr.x)
+.save v(xdut.late)
+.save v(xdut.sel_1)
+.save v(xdut.xc1.x)
+.save v(xdut.sel_2)
+.save v(xdut.xc3.x)
+.save v(xdut.sel_3)
+.save v(xdut.bypb_1)
+.save v(xdut.xe1.x)
+.save v(xdut.byp_1)
+.save v(xdut.stopx_1)
+.save v(xdut.xk1.x)
+.save v(xdut.run_1)
+.save v(xdut.stop_1)
+.save v(xdut.bypb_2)
+.save v(xdut.xe2.x)
+.save v(xdut.byp_2)
+.save v(xdut.stopx_2)
+.save v(xdut.xk2.x)
+.save v(xdut.run_2)
+.save v(xdut.stop_2)
+.save v(xdut.bypb_3)
+.save v(xdut.xe3.x)
+.save v(xdut.byp_3)
+.save v(xdut.stopx_3)
+.save v(xdut.xk3.x)
+.save v(xdut.run_3)
+.save v(xdut.stop_3)
+.save v(xdut.xr4.x)
+.save v(xdut.run_4)
+.save v(xdut.stop_4)
+.save v(xdut.xga1.x)
+.save v(xdut.ga_1)
+.save v(xdut.gb_1)
+.save v(xdut.xgb1.x)
+.save v(xdut.xpa1.x1)
+.save v(xdut.pa_1)
+.save v(xdut.xpb1.x1)
+.save v(xdut.pb_1)
+.save v(xdut.xga2.x)
+.save v(xdut.ga_2)
+.save v(xdut.gb_2)
+.save v(xdut.xgb2.x)
+.save v(xdut.xpa2.x1)
+.save v(xdut.pa_2)
+.save v(xdut.xpb2.x1)
+.save v(xdut.pb_2)
+.save v(xdut.xga3.x)
+.save v(xdut.ga_3)
+.save v(xdut.gb_3)
+.save v(xdut.xgb3.x)
+.save v(xdut.xpa3.x1)
+.save v(xdut.pa_3)
+.save v(xdut.xpb3.x1)
+.save v(xdut.pb_3)
+.save v(xdut.xga4.x)
+.save v(xdut.ga_4)
+.save v(xdut.gb_4)
+.save v(xdut.xgb4.x)
+.save v(xdut.xpa4.x1)
+.save v(xdut.pa_4)
+.save v(xdut.xpb4.x1)
+.save v(xdut.pb_4)
+.save v(xdut.xs1.a)
+.save v(xdut.xs1.b)
+.save v(xdut.out_1)
+.save v(xdut.h_1)
+.save v(xdut.g_1)
+.save v(xdut.xs2.a)
+.save v(xdut.xs2.b)
+.save v(xdut.out_2)
+.save v(xdut.h_2)
+.save v(xdut.g_2)
+.save v(xdut.xs3.a)
+.save v(xdut.xs3.b)
+.save v(xdut.out_3)
+.save v(xdut.h_3)
+.save v(xdut.g_3)
+.save v(xdut.xs4.a)
+.save v(xdut.xs4.b)
+.save v(vout)
+.save v(xdut.h_4)
+.save v(xdut.ps1_0)
+.save v(xdut.ps1_1)
+.save v(xdut.ps2_0)
+.save v(xdut.ps2_1)
+.save v(xdut.ps2_2)
+.save v(xdut.ps3_0)
+.save v(xdut.ps3_1)
+.save v(xdut.ps3_2)
+.save v(xdut.ps3_3)
+.save v(xdut.xen.x)
+.save v(xdut.dch)
+.save v(xdut.xel.x)
+.save v(xdut.c_1)
+.save v(xdut.hs1_0)
+.save v(xdut.hs1_1)
+.save v(xdut.c_2)
+.save v(xdut.hs2_0)
+.save v(xdut.hs2_1)
+.save v(xdut.hs2_2)
+.save v(xdut.c_3)
+.save v(xdut.hs3_0)
+.save v(xdut.hs3_1)
+.save v(xdut.hs3_2)
+.save v(xdut.hs3_3)
+.save v(xdut.c_4)
+.save v(xdut.hs4_0)
+.save v(xdut.hs4_1)
+.save v(xdut.hs4_2)
+.save v(xdut.hs4_3)
+.save v(xdut.hs4_4)
+.save v(xdut.dch_b)
+.save v(xdut.vref)
+.save v(xdut.rr)
+.save v(xdut.rr_0)
+.save v(xdut.sense_r)
+.save v(xdut.pref)
+.save v(xdut.e_1)
+.save v(xdut.gd_1)
+.save v(xdut.gs1_0)
+.save v(xdut.gs1_1)
+.save v(xdut.r_1)
+.save v(xdut.rs1_0)
+.save v(xdut.rs1_1)
+.save v(xdut.sense_1)
+.save v(xdut.done_1)
+.save v(xdut.e_2)
+.save v(xdut.gd_2)
+.save v(xdut.gs2_0)
+.save v(xdut.gs2_1)
+.save v(xdut.gs2_2)
+.save v(xdut.r_2)
+.save v(xdut.rs2_0)
+.save v(xdut.rs2_1)
+.save v(xdut.rs2_2)
+.save v(xdut.sense_2)
+.save v(xdut.done_2)
+.save v(xdut.e_3)
+.save v(xdut.gd_3)
+.save v(xdut.gs3_0)
+.save v(xdut.gs3_1)
+.save v(xdut.gs3_2)
+.save v(xdut.gs3_3)
+.save v(xdut.r_3)
+.save v(xdut.rs3_0)
+.save v(xdut.rs3_1)
+.save v(xdut.rs3_2)
+.save v(xdut.rs3_3)
+.save v(xdut.sense_3)
+.save v(xdut.done_3)
+.save v(xdut.e_4)
+.save v(xdut.gd_4)
+.save v(xdut.gs4_0)
+.save v(xdut.gs4_1)
+.save v(xdut.gs4_2)
+.save v(xdut.gs4_3)
+.save v(xdut.gs4_4)
+.save v(xdut.r_4)
+.save v(xdut.rs4_0)
+.save v(xdut.rs4_1)
+.save v(xdut.rs4_2)
+.save v(xdut.rs4_3)
+.save v(xdut.rs4_4)
+.save v(xdut.sense_4)
+.save v(xdut.done_4)
+.save v(xdut.done_12)
+.save v(xdut.xda.x)
+.save v(xdut.done_34)
+.save v(xdut.xdb.x)
+.save v(xdut.xdc.x)
+
+* Set the count with .ic on the latch
+.ic v(xdut.lat_1)={vdd}
+.ic v(xdut.lat_0)={vdd}
+.ic v(xdut.hold)=0
+.ic v(xdut.hold_b)={vdd}
+
+* Precharge every node of the pump at the model's settled value at tt, so that each plate drives the load it has
+* while pumping
+.ic v(xdut.out_1)=2.3099
+.ic v(xdut.xs1.a)={vdd}
+.ic v(xdut.xs1.b)=2.3099
+.ic v(xdut.g_1)=2.3099
+.ic v(xdut.h_1)=2.3099
+.ic v(xdut.c_1)=2.3099
+.ic v(xdut.out_2)=3.4199
+.ic v(xdut.xs2.a)=2.3099
+.ic v(xdut.xs2.b)=3.4199
+.ic v(xdut.g_2)=3.4199
+.ic v(xdut.h_2)=3.4199
+.ic v(xdut.c_2)=3.4199
+.ic v(xdut.out_3)=4.5298
+.ic v(xdut.xs3.a)=3.4199
+.ic v(xdut.xs3.b)=4.5298
+.ic v(xdut.g_3)=4.5298
+.ic v(xdut.h_3)=4.5298
+.ic v(xdut.c_3)=4.5298
+.ic v(vout)=5.6309
+.ic v(xdut.xs4.a)=4.5298
+.ic v(xdut.xs4.b)=5.6309
+.ic v(xdut.h_4)=5.6309
+.ic v(xdut.c_4)=5.6309
+
+.control
+set num_threads=1
+
+* Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
+* so that no figure comes from a run that did not happen
+optran 1 1 1 0 1u 0
+set strict_errorhandling
+
+* Run through the clock's first fall and second rise, the edges after the first, and let the step grow between them
+tran 10n 1.52u 0 100n
+write stress.raw
+
+* Check that the latch and decoder nodes held their rails for N=4
+let count_errors = 0
+let rail = vecmin(v(vdd))
+let stray = vecmax(abs(v(xdut.lat_1) - 1 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.lat_1 strays by $&stray V from VDD, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.lat_0) - 1 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.lat_0 strays by $&stray V from VDD, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.cnt_1) - 1 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.cnt_1 strays by $&stray V from VDD, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.cnt_0) - 1 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.cnt_0 strays by $&stray V from VDD, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.byp_1) - 0 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.byp_1 strays by $&stray V from 0 V, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.byp_2) - 0 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.byp_2 strays by $&stray V from 0 V, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.byp_3) - 0 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.byp_3 strays by $&stray V from 0 V, so the pump is not at N=4
+end
+let stray = vecmax(abs(v(xdut.hold) - 0 * v(vdd)))
+if stray > 0.1 * rail
+  let count_errors = count_errors + 1
+  echo count check: xdut.hold strays by $&stray V from 0 V, so the pump is not at N=4
+end
+
+* Find each plate's crossing of 10 % of VDD within its edge's window. A measure that
+* finds no crossing leaves its vector at -1, since ngspice keeps the old value of a failed measure. Note that ngspice
+* keeps a measure to 7 digits, which is 1 ps at 1.5 us.
+let level = 0.1 * vecmin(v(vdd))
+let missing = 0
+let fall_ab_1 = -1
+meas tran fall_ab_1 when v(xdut.pa_1)=$&level fall=1 from=750n to=1.25u
+if fall_ab_1 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_1 does not fall through 10 % of VDD from 750ns to 1.25us
+end
+let rise_ab_1 = -1
+meas tran rise_ab_1 when v(xdut.pb_1)=$&level rise=1 from=750n to=1.25u
+if rise_ab_1 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_1 does not rise through 10 % of VDD from 750ns to 1.25us
+end
+let fall_ab_2 = -1
+meas tran fall_ab_2 when v(xdut.pa_2)=$&level fall=1 from=750n to=1.25u
+if fall_ab_2 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_2 does not fall through 10 % of VDD from 750ns to 1.25us
+end
+let rise_ab_2 = -1
+meas tran rise_ab_2 when v(xdut.pb_2)=$&level rise=1 from=750n to=1.25u
+if rise_ab_2 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_2 does not rise through 10 % of VDD from 750ns to 1.25us
+end
+let fall_ab_3 = -1
+meas tran fall_ab_3 when v(xdut.pa_3)=$&level fall=1 from=750n to=1.25u
+if fall_ab_3 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_3 does not fall through 10 % of VDD from 750ns to 1.25us
+end
+let rise_ab_3 = -1
+meas tran rise_ab_3 when v(xdut.pb_3)=$&level rise=1 from=750n to=1.25u
+if rise_ab_3 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_3 does not rise through 10 % of VDD from 750ns to 1.25us
+end
+let fall_ab_4 = -1
+meas tran fall_ab_4 when v(xdut.pa_4)=$&level fall=1 from=750n to=1.25u
+if fall_ab_4 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_4 does not fall through 10 % of VDD from 750ns to 1.25us
+end
+let rise_ab_4 = -1
+meas tran rise_ab_4 when v(xdut.pb_4)=$&level rise=1 from=750n to=1.25u
+if rise_ab_4 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_4 does not rise through 10 % of VDD from 750ns to 1.25us
+end
+let fall_ba_1 = -1
+meas tran fall_ba_1 when v(xdut.pb_1)=$&level fall=1 from=1.25u to=1.52u
+if fall_ba_1 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_1 does not fall through 10 % of VDD from 1.25us to 1.52us
+end
+let rise_ba_1 = -1
+meas tran rise_ba_1 when v(xdut.pa_1)=$&level rise=1 from=1.25u to=1.52u
+if rise_ba_1 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_1 does not rise through 10 % of VDD from 1.25us to 1.52us
+end
+let fall_ba_2 = -1
+meas tran fall_ba_2 when v(xdut.pb_2)=$&level fall=1 from=1.25u to=1.52u
+if fall_ba_2 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_2 does not fall through 10 % of VDD from 1.25us to 1.52us
+end
+let rise_ba_2 = -1
+meas tran rise_ba_2 when v(xdut.pa_2)=$&level rise=1 from=1.25u to=1.52u
+if rise_ba_2 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_2 does not rise through 10 % of VDD from 1.25us to 1.52us
+end
+let fall_ba_3 = -1
+meas tran fall_ba_3 when v(xdut.pb_3)=$&level fall=1 from=1.25u to=1.52u
+if fall_ba_3 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_3 does not fall through 10 % of VDD from 1.25us to 1.52us
+end
+let rise_ba_3 = -1
+meas tran rise_ba_3 when v(xdut.pa_3)=$&level rise=1 from=1.25u to=1.52u
+if rise_ba_3 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_3 does not rise through 10 % of VDD from 1.25us to 1.52us
+end
+let fall_ba_4 = -1
+meas tran fall_ba_4 when v(xdut.pb_4)=$&level fall=1 from=1.25u to=1.52u
+if fall_ba_4 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pb_4 does not fall through 10 % of VDD from 1.25us to 1.52us
+end
+let rise_ba_4 = -1
+meas tran rise_ba_4 when v(xdut.pa_4)=$&level rise=1 from=1.25u to=1.52u
+if rise_ba_4 < 0
+  let missing = missing + 1
+  echo phase check: xdut.pa_4 does not rise through 10 % of VDD from 1.25us to 1.52us
+end
+
+* Take the least gap of each edge over the stages, the lowest stage on a tie, and the least of both edges
+if missing eq 0
+  let gap_ab_ns = 1e9 * (rise_ab_1 - fall_ab_1)
+  let gap_ab_stage = 1
+  let gap = 1e9 * (rise_ab_1 - fall_ab_1)
+  echo progress: stage 1 gap from a falling to b rising $&gap ns
+  let gap = 1e9 * (rise_ab_2 - fall_ab_2)
+  echo progress: stage 2 gap from a falling to b rising $&gap ns
+  if gap < gap_ab_ns
+    let gap_ab_ns = gap
+    let gap_ab_stage = 2
+  end
+  let gap = 1e9 * (rise_ab_3 - fall_ab_3)
+  echo progress: stage 3 gap from a falling to b rising $&gap ns
+  if gap < gap_ab_ns
+    let gap_ab_ns = gap
+    let gap_ab_stage = 3
+  end
+  let gap = 1e9 * (rise_ab_4 - fall_ab_4)
+  echo progress: stage 4 gap from a falling to b rising $&gap ns
+  if gap < gap_ab_ns
+    let gap_ab_ns = gap
+    let gap_ab_stage = 4
+  end
+  let gap_ba_ns = 1e9 * (rise_ba_1 - fall_ba_1)
+  let gap_ba_stage = 1
+  let gap = 1e9 * (rise_ba_1 - fall_ba_1)
+  echo progress: stage 1 gap from b falling to a rising $&gap ns
+  let gap = 1e9 * (rise_ba_2 - fall_ba_2)
+  echo progress: stage 2 gap from b falling to a rising $&gap ns
+  if gap < gap_ba_ns
+    let gap_ba_ns = gap
+    let gap_ba_stage = 2
+  end
+  let gap = 1e9 * (rise_ba_3 - fall_ba_3)
+  echo progress: stage 3 gap from b falling to a rising $&gap ns
+  if gap < gap_ba_ns
+    let gap_ba_ns = gap
+    let gap_ba_stage = 3
+  end
+  let gap = 1e9 * (rise_ba_4 - fall_ba_4)
+  echo progress: stage 4 gap from b falling to a rising $&gap ns
+  if gap < gap_ba_ns
+    let gap_ba_ns = gap
+    let gap_ba_stage = 4
+  end
+  let gap_ns = gap_ab_ns
+  if gap_ba_ns < gap_ns
+    let gap_ns = gap_ba_ns
+  end
+end
+
+* Print the gaps only with every edge found and the count held
+if missing eq 0
+  if count_errors eq 0
+    echo gap_ab_ns = $&gap_ab_ns
+    echo gap_ab_stage = $&gap_ab_stage
+    echo gap_ba_ns = $&gap_ba_ns
+    echo gap_ba_stage = $&gap_ba_stage
+    echo gap_ns = $&gap_ns
+  else
+    echo gap_ns not printed: the latch or decoder left N=4
+  end
+else
+  echo gap_ns not printed: $&missing of 16 plate crossings not found
+end
+.endc
+.end

@@ -1,0 +1,4 @@
+* Hand-made charge_pump with a MOS of three nets
+.subckt charge_pump vdd vss clk n1 n0 dis vout
+Xm1 vout clk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends charge_pump
