@@ -179,13 +179,13 @@ the Jinja2 templates when Hdl21 cannot be used.
        with it the clocks and the bypass enables, rises only after a second
        slow buffer, so the ladder is off before the stages pump again. While
        a stage pumps, a small PMOS from its plate node ``a``, with its gate at
-       the stage input, lifts ``h_k`` to the tap once a cycle.
+       the plate node ``b``, lifts ``h_k`` to the tap once a cycle.
    * - plate holders
-     - Two small PMOS in each stage, their gates at ``h_k``, hold the plate
+     - Two long PMOS in each stage, their gates at ``h_k``, hold the plate
        node ``b`` at the stage's output and ``a`` at its input while the
-       ladder discharges the stage. Without them the plate nodes floated up
-       to 0.7 V away from the taps, and the lift and replica PMOS saw 2.0 to
-       2.3 V in the mode bench at tt and ``ss_cold``.
+       ladder discharges the stage. Without them ``b`` floated about a PMOS
+       threshold above the output, and the lift PMOS saw 2.19 V from ``b`` to
+       ``h_k`` in the mode bench at tt.
    * - detector
      - For each tap a sensing PMOS with its gate two diodes below the tap, or
        at a reference once the tap is low, read through a stack of the taps

@@ -300,3 +300,65 @@ covers it and what that part has shown so far.
        at 0.55 V and the check caught it. At ``ss_cold`` with gmin at 1e-15 S
        the operating point was false (5.8 uA into the supply); gmin is now
        1e-14 S and the balance check refuses such a point.
+
+Findings of the mode bench
+--------------------------
+
+The ``mode`` bench (issue 8) ran the count changes of R1, S1, T1 and T2 on the
+whole SKY130 schematic and found four faults in it, each shown by the
+overstress check (``taylift stress``) or by the bench's own checks at tt
+before the fix. Each was fixed in the circuit at its cause; no limit or
+check was eased. The runs named below are ``signoff sim`` runs of the bench,
+or of its first and fifth runs alone, on the netlist of the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 33 22
+
+   * - id
+     - case
+     - fix in the design
+     - status
+   * - M1
+     - The count latch opened on ``dis`` itself. With ``n`` set to 00 before
+       ``dis`` rose, the new count raced the hold latch: ``byp_3`` rose to
+       0.63 V for about 1 ns, ``g_3`` fell from 4.5 V to 1.0 V, and ``mb_3``
+       saw 2.89 V from gate to source. This is S1 in a shorter form, which a
+       bench with ``n`` set late in the pulse does not show.
+     - The latch opens only once ``run`` has fallen (a NOR of ``dis_b`` and
+       ``run``), so the bypass enables are already masked when it opens.
+     - Fixed. The bench checks that ``byp[3:1]`` stays low from 20 ns after
+       ``dis`` rises until the hold releases, in every run.
+   * - M2
+     - With the clocks stopped, plate node ``b`` of each stage floated about
+       a PMOS threshold over the stage output while the ladder pulled the
+       ladder gate ``h`` about 1.7 V under it. The lift PMOS (gate ``b``,
+       drain ``h``) saw 2.19 V at tt, from 6 us into the discharge.
+     - Two long PMOS per stage, their gates at ``h``, hold ``b`` at the
+       stage output and ``a`` at its input while the ladder runs. Moving
+       the lift's gate to the stage input instead removed this case but let
+       ``a`` float 0.7 V over the input (2.13 V on the lift) and let ``h``
+       droop between lifts, which cost 5.5 points of efficiency at
+       ``ff_hot``, so it was not kept.
+     - Fixed.
+   * - M3
+     - At the end of a discharge the ladder gates sat near 0 V, so every
+       ladder PMOS was on when the clocks restarted. The taps fell below
+       VDD (``out_2`` to 0.28 V), and the lift PMOS of stage 1 saw 2.08 V as
+       its plate node rose in the first cycle after a 1 to 4 change.
+     - When the hold clears, a PMOS lifts the lowest inner node of each
+       ladder stack to VDD, and the stack lifts the ladder gate to about a
+       threshold under VDD; ``run`` rises only after a second slow buffer.
+       Lifting the gates as soon as the detector reported the pump
+       discharged, before ``dis`` fell, stalled the discharge at
+       ``ss_cold`` and was not kept.
+     - Fixed.
+   * - M4
+     - The detector released the hold with ``vout`` 0.42 V over VDD at
+       ``ss_cold`` in the 200 pF run (0.35 V at tt and 0.25 V at ``ff_hot``),
+       past the 0.4 V that the hold must keep (T2). The pump then restarted
+       at N=1 before ``vout`` was within 0.4 V of VDD.
+     - The detector's load ratio (its reference current's multiple) went
+       from 2.5 to 2.0, which lowers the release point by about 30 % at
+       every corner.
+     - See the mode bench figures in the user guide, page Charge pump.

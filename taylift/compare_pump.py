@@ -66,6 +66,9 @@ CHECKED = (
     Checked("idle", 1, "leakage_n1", "nA", 1e9, "idle", "ivdd_n1_na", "idle_amps"),
 )
 
+# The log of the post script that signoff runs after a deck, beside its run log
+POST_LOG = "post.log"
+
 # Settled benches by stage count, and every figure read from each bench's run log
 SETTLED = {"n4": 4, "n3": 3, "n2": 2, "n1": 1}
 SETTLED_FIGURES = ("vout", "ripple_mv", "drift_uv", "cycles", "vmax_v")
@@ -241,43 +244,54 @@ class Settling:
         return abs(self.drift_uv) <= 1e6 * DRIFT_LIMIT
 
 
-def read_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
-    """The named figures of one run log, each printed exactly once as a finite number."""
+def _log_lines(path: Path) -> list[str]:
     try:
-        lines = path.read_text(errors="replace").splitlines()
+        return path.read_text(errors="replace").splitlines()
     except FileNotFoundError:
         raise TayliftError(f"{path}: no run log") from None
     except OSError as error:
         raise TayliftError(f"{path}: cannot read ({error.strerror})") from None
 
+
+def read_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
+    """The named figures of one run, each printed exactly once as a finite number, in its run log or in the log of
+    the post script beside it (post.log, where taylift stress prints vmax_v)."""
+    logs = [(path, _log_lines(path))]
+    post = path.with_name(POST_LOG)
+    if post.exists():
+        logs.append((post, _log_lines(post)))
+
     # Refuse a run with an ngspice error, which signoff voids
-    for number, line in enumerate(lines, start=1):
-        if ERROR.search(line):
-            raise TayliftError(f"{path}:{number}: ngspice reported '{line.strip()[:120]}'")
+    for where, lines in logs:
+        for number, line in enumerate(lines, start=1):
+            if ERROR.search(line):
+                raise TayliftError(f"{where}:{number}: ngspice reported '{line.strip()[:120]}'")
 
     # Collect the wanted names, in any case, as signoff reads them
-    printed: dict[str, list[tuple[int, str, str]]] = {name: [] for name in names}
-    for number, line in enumerate(lines, start=1):
-        match = PRINTED.fullmatch(line)
-        if match and match[1].lower() in printed:
-            printed[match[1].lower()].append((number, match[2], match[3]))
+    printed: dict[str, list[tuple[str, str, str]]] = {name: [] for name in names}
+    for where, lines in logs:
+        for number, line in enumerate(lines, start=1):
+            match = PRINTED.fullmatch(line)
+            if match and match[1].lower() in printed:
+                printed[match[1].lower()].append((f"{where}:{number}", match[2], match[3]))
 
     figures = {}
     for name, found in printed.items():
         if not found:
-            reasons = [line.strip() for line in lines if re.match(rf"\s*({name}|figures) not printed:", line)]
+            reasons = [line.strip() for _, lines in logs for line in lines
+                       if re.match(rf"\s*({name}|figures) not printed:", line)]
             said = f" (the log says: {reasons[0]})" if reasons else ""
             raise TayliftError(f"{path}: {name} is not printed{said}")
         if len(found) > 1:
-            raise TayliftError(f"{path}: {name} is printed {len(found)} times (lines "
-                               f"{', '.join(str(number) for number, _, _ in found)}), not once")
-        number, word, rest = found[0]
+            raise TayliftError(f"{path}: {name} is printed {len(found)} times ({', '.join(place for place, _, _ in found)}"
+                               f"), not once")
+        place, word, rest = found[0]
         try:
             value = float(word)
         except ValueError:
             value = math.nan
         if not math.isfinite(value) or (rest and not MEASURE_WORDS.match(rest)):
-            raise TayliftError(f"{path}:{number}: {name} = '{f'{word} {rest}'.strip()}' is not one finite number")
+            raise TayliftError(f"{place}: {name} = '{f'{word} {rest}'.strip()}' is not one finite number")
         figures[name] = value
     return figures
 

@@ -30,7 +30,7 @@ FIXED = {
     "delay": ("nmos", "pmos"),
     "enable_buffer": ("nmos", "pmos"),
     "bypass": ("switch", "replica", "stack"),
-    "discharge": ("switch", "lift", "clamp", "stack", "limit"),
+    "discharge": ("switch", "lift", "holder", "clamp", "stack", "limit"),
     "detector": ("sense", "reference", "reference_sink", "read", "keeper", "clamp", "mirror", "load"),
 }
 
@@ -159,17 +159,15 @@ def stage_cells(circuit: CircuitSizes) -> list[Cell]:
 
     Each holds a small PMOS from its top plate a to the discharge switch's gate h, which lifts that gate to the
     stage's output once a cycle while the stage pumps, so that the discharge switch stays off as the taps rise.
-    Its gate is the stage input, which plate a reaches in its low phase, so with the clocks stopped (plate a low) the
-    PMOS is off with no gate-source voltage. With its gate on the top plate b instead, b floats about a PMOS threshold
-    over the output during a discharge while the ladder pulls h about 1.7 V under it, and the mode bench measured
-    2.19 V from b to h at tt. Two more small PMOS, from b to the output and from a to the input with their gates at
-    h, hold the top plates at the stage's output and input while the ladder discharges the stage. Without the first,
-    b was still about 0.5 V over the output when the hold released after a 1 us dis pulse, and the replica PMOS of a
-    stage bypassed at that moment saw 2.01 V from gate to drain at tt; with it alone, a floated 0.7 V over the input
-    and the lift PMOS saw 2.13 V."""
+    With the clocks stopped, plate a rests low and the PMOS is off. Two long PMOS, from b to the output and from a
+    to the input with their gates at h, hold the top plates at the stage's output and input while the ladder
+    discharges the stage. Without them b floated about a PMOS threshold over the output while the ladder pulled h
+    about 1.7 V under it, and the mode bench measured 2.19 V from b to h on the lift PMOS at tt. With the lift's
+    gate moved to the stage input instead, a floated 0.7 V over the input and the lift saw 2.13 V, and h drooped
+    between lifts, which cost 5.5 points of efficiency at ff_hot."""
     pump = circuit.pump
     bypass = circuit.parts["bypass"]
-    lift = circuit.part("discharge", "lift")
+    lift, holder = circuit.part("discharge", "lift"), circuit.part("discharge", "holder")
     core = (
         mos("MN1", "a", "b", "in", "in", pump.nmos),
         mos("MN2", "b", "a", "in", "in", pump.nmos),
@@ -177,9 +175,9 @@ def stage_cells(circuit: CircuitSizes) -> list[Cell]:
         mos("MP2", "b", "a", "out", "out", pump.pmos),
         Instance("C1", ("a", "phi1"), device=pump.mim),
         Instance("C2", ("b", "phi2"), device=pump.mim),
-        mos("MH", "h", "in", "a", "out", lift),
-        mos("MD", "b", "h", "out", "out", lift),
-        mos("ME", "in", "h", "a", "out", lift),
+        mos("MH", "h", "b", "a", "out", lift),
+        mos("MD", "b", "h", "out", "out", holder),
+        mos("ME", "in", "h", "a", "out", holder),
     )
     return [
         Cell("cp_bypass_stage", ("in", "out", "phi1", "phi2", "g", "h", "vss"), core + (
@@ -376,6 +374,10 @@ def detector_instances(circuit: CircuitSizes, taps: list[str]) -> list[Instance]
         items.extend(stack(f"rs{k}", f"r_{k}", gates, f"sense_{k}", [read] * len(gates)))
         add(mos(f"MSD{k}", f"sense_{k}", f"sense_{k}", "vss", "vss", mirror))
         add(mos(f"MSM{k}", f"done_{k}", f"sense_{k}", "vss", "vss", mirror))
+        # done_k rises once the tap's sensing current falls below load_ratio times the replica's. With equal sensing
+        # and replica PMOS the tap is then about (sqrt(load_ratio) - 1) times the replica's overdrive over VDD: at
+        # 2.5 the mode bench's 200 pF run released the hold 0.42 V over VDD at ss_cold (0.35 V at tt, 0.25 V at
+        # ff_hot), past the 0.4 V that the hold must keep, and the sizes file now holds 2.0
         add(mos(f"MLM{k}", f"done_{k}", "pref", "vdd", "vdd", scaled(load, circuit.load_ratio)))
         add(mos(f"MLK{k}", f"done_{k}", "dch", "vdd", "vdd", logic_p))
 

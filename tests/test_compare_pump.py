@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from taylift import compare_pump
-from taylift.compare_pump import Comparison, Settling, largest_misses, largest_vmax, read_values
+from taylift.compare_pump import Comparison, Settling, largest_misses, largest_vmax, read_log, read_values
 from taylift.errors import TayliftError
 
 ROW_COUNT = 41
@@ -267,7 +267,7 @@ def test_run_logs_of_separate_sims(cases: Path, tmp_path: Path, capsys: pytest.C
                                               for line in lines],
      ["rise_us is not printed (the log says: rise_us not printed: vout reached only 3.1 V"]),
     ("idle/tt_temp_27/run.log", lambda lines: lines + ["ivdd_n1_na = 4.2924"],
-     ["ivdd_n1_na is printed 2 times (lines 20, 22), not once"]),
+     ["ivdd_n1_na is printed 2 times (", "run.log:20, ", "run.log:22), not once"]),
     ("n1/tt/run.log", lambda lines: lines + ["VMAX_V = 1.2"], ["vmax_v is printed 2 times"]),
     ("n4/tt/run.log", lambda lines: [line.replace("vout = 5.5341", "vout = 5.5x41") for line in lines],
      ["n4/tt/run.log:16: vout = '5.5x41' is not one finite number"]),
@@ -362,3 +362,22 @@ def test_help_names_both_sources() -> None:
     text = " ".join(commands["compare-pump"].format_help().split())
     print(text)
     assert "BENCH/CORNER/run.log" in text and "spec/values.csv" in text
+
+
+def test_vmax_from_the_post_log(cases: Path, tmp_path: Path) -> None:
+    # taylift stress prints vmax_v in the post script's log beside the run log, which is read with it
+    folder = copied_runs(cases, tmp_path)
+    log = folder / "n1" / "tt" / "run.log"
+    lines = log.read_text().splitlines()
+    vmax = [line for line in lines if line.lower().startswith("vmax_v")]
+    log.write_text("\n".join(line for line in lines if line not in vmax) + "\n")
+    (folder / "n1" / "tt" / "post.log").write_text("vmax_v = 1.4282539483704717\nvmax_at xdut.xnb.xmpb gate-source\n")
+    assert read_log(log, ("vout", "vmax_v"))["vmax_v"] == pytest.approx(1.4282539483704717)
+
+    # Printed in both logs is twice, and an error in the post's log refuses the run
+    (folder / "n1" / "tt" / "post.log").write_text("vmax_v = 1.43\n" + vmax[0] + "\n")
+    with pytest.raises(TayliftError, match="vmax_v is printed 2 times .*post.log:1, .*post.log:2"):
+        read_log(log, ("vmax_v",))
+    (folder / "n1" / "tt" / "post.log").write_text("Error: no such vector v(xdut.nokit)\nvmax_v = 1.43\n")
+    with pytest.raises(TayliftError, match="post.log:1: ngspice reported"):
+        read_log(log, ("vmax_v",))

@@ -163,7 +163,7 @@ def test_pump_nodes_as_requested(generated: dict[str, Any]) -> None:
     assert top["xmtn1"].nets == ("lat_1", "open", "n1", "vss")
     assert top["xmtp1"].nets == ("lat_1", "open_b", "n1", "vdd")
     assert stage["xmr1"].nets == ("g", "b", "a", "out")
-    assert stage["xmh"].nets == ("h", "in", "a", "out")
+    assert stage["xmh"].nets == ("h", "b", "a", "out")
     assert top["xmq1"].nets == ("vdd", "h_1", "out_1", "out_1")
 
     # Every stage is a cell of this netlist, each with its discharge gate on its own h net

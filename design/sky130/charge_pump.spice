@@ -248,19 +248,19 @@ xC2
 + w='20' l='20' mf='7' m='7' 
 
 xMH
-+ h in a out 
++ h b a out 
 + sky130_fd_pr__pfet_01v8
 + w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMD
 + b h out out 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='0.42' l='1' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xME
 + in h a out 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='0.42' l='1' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMB
 + in g out out 
@@ -314,19 +314,19 @@ xC2
 + w='20' l='20' mf='7' m='7' 
 
 xMH
-+ h in a out 
++ h b a out 
 + sky130_fd_pr__pfet_01v8
 + w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xMD
 + b h out out 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='0.42' l='1' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 xME
 + in h a out 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.25' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='0.42' l='1' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
 
 .ENDS
 
@@ -1144,7 +1144,7 @@ xMSM1
 xMLM1
 + done_1 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2.5' l='0.5' ad='0.725' as='0.725' pd='5.58' ps='5.58' 
++ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
 
 xMLK1
 + done_1 dch vdd vdd 
@@ -1239,7 +1239,7 @@ xMSM2
 xMLM2
 + done_2 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2.5' l='0.5' ad='0.725' as='0.725' pd='5.58' ps='5.58' 
++ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
 
 xMLK2
 + done_2 dch vdd vdd 
@@ -1349,7 +1349,7 @@ xMSM3
 xMLM3
 + done_3 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2.5' l='0.5' ad='0.725' as='0.725' pd='5.58' ps='5.58' 
++ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
 
 xMLK3
 + done_3 dch vdd vdd 
@@ -1474,7 +1474,7 @@ xMSM4
 xMLM4
 + done_4 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2.5' l='0.5' ad='0.725' as='0.725' pd='5.58' ps='5.58' 
++ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
 
 xMLK4
 + done_4 dch vdd vdd 
