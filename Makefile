@@ -24,12 +24,12 @@ HDL21_PACKAGES := hdl21==7.0.0 sky130-hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0
 HDL21_STAMP := $(HDL21_VENV)/.installed
 
 .PHONY: all help pdk-guard venv size netlist benches layout extract stage stage-schematic compare compare-pump record \
-	devices fit-rise benchmark test signoff clean
+	devices fit-rise benchmark test signoff characterise-pump clean
 
 all: size netlists benches layout extract stage compare ## sizes, netlists, pump decks, stage layout and benches, and the model table
 
 help: ## list the targets
-	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN {FS = ":.*## "} {printf "  %-16s %s\n", $$1, $$2}'
+	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN {FS = ":.*## "} {printf "  %-18s %s\n", $$1, $$2}'
 
 pdk-guard:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
@@ -74,8 +74,11 @@ stage-schematic: $(STAMP) | pdk-guard ## stage bench on the schematic netlist (C
 compare: $(STAMP) | pdk-guard ## chains of 1 to 4 stages on both kits at every sign-off corner against the model
 	$(TAYLIFT) compare --jobs $(JOBS) --run-dir $(RUN)
 
+# Settled stage counts of the sign-off run; n3 and n2 run in characterisation (build/characterise/runs)
+COMPARE_STAGES ?= 4,1
+
 compare-pump: $(STAMP) ## the whole SKY130 pump's model against the figures of its last sign-off run
-	$(TAYLIFT) compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec
+	$(TAYLIFT) compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec --stages $(COMPARE_STAGES)
 
 record: $(STAMP) | pdk-guard ## the comparison, recording the model's misses for the search's margins
 	$(TAYLIFT) compare --jobs $(JOBS) --run-dir $(RUN) --record
@@ -99,6 +102,20 @@ signoff: | pdk-guard ## run signoff on every configuration
 		signoff run signoff/$$name.toml || failed="$$failed $$name"; \
 	done; \
 	test -z "$$failed" || { echo "signoff failed:$$failed" >&2; exit 1; }
+
+# Load sweep decks, as folder name and load in A, one folder per bench pair that characterise/pump_sky130.toml names
+CHARACTERISE_LOADS := 100n:1e-7 300n:3e-7 1u:1e-6 3u:3e-6 10u:1e-5
+CHARACTERISE_JOBS ?= 3
+
+characterise-pump: $(STAMP) | pdk-guard ## SKY130 pump at the corners outside sign-off, the crossings and the load sweep (hours)
+	for pair in $(CHARACTERISE_LOADS); do \
+		$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice --only n4,n1 \
+			--load $${pair#*:} -o build/characterise/decks/load_$${pair%%:*} || exit 1; \
+	done
+	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice --only mode \
+		--mode-window 3e-4 -o build/characterise/decks/mode_settled
+	$(TAYLIFT) characterise-pump --run --jobs $(CHARACTERISE_JOBS); status=$$?; \
+	$(TAYLIFT) characterise-pump --table && exit $$status
 
 clean: ## remove build outputs and the virtual environments
 	rm -rf build $(VENV) $(HDL21_VENV) taylift.egg-info

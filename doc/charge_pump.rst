@@ -114,10 +114,15 @@ between gate and source. To avoid this, you must keep the following rules:
 - ``byp[3:1]`` is held low while ``dis`` is high. A new count therefore takes
   effect only as ``dis`` falls.
 - ``dis`` should stay high until ``vout`` and every tap are within 0.4 V of
-  VDD. A shorter pulse only delays the new count, because the hold latch
-  keeps the clocks stopped and ``byp[3:1]`` low until the detector reports
-  the pump discharged. The discharge time for 100 pF has not been measured
-  by a bench yet.
+  VDD. From a settled N=4 into 100 pF this takes 8.9 us at tt, 9.4 us at
+  ``ss_cold`` and 8.3 us at ``ff_hot``, and into 200 pF 16.5, 17.4 and
+  15.3 us (``mode`` bench, ``signoff run signoff/pump_sky130.toml`` of
+  commit 30a0b71 on the schematic, run folders
+  ``build/signoff/pump_sky130/spec/mode/CORNER``). The shortest ``dis``
+  pulse for 100 pF is therefore 10 us. A shorter pulse only delays the new
+  count, because the hold latch keeps the clocks stopped and ``byp[3:1]``
+  low until the detector reports the pump discharged; with a 1 us pulse the
+  count applied 8.6 to 9.0 us after ``dis`` fell.
 - ``dis`` must be high at power-up, so that ``n`` is defined.
 
 You change the count in four steps:
@@ -200,12 +205,16 @@ in its own isolated well tied to its source.
 Simulated performance
 ---------------------
 
-The figures below come from the schematic at the three sign-off corners,
-from ``signoff sim signoff/pump_sky130.toml BENCH --schematic`` for each of
-the benches ``n4``, ``n3``, ``n2``, ``n1``, ``startup`` and ``idle``, with the
-model's prediction from ``taylift compare-pump design/sky130/charge_pump.json
---runs ...`` on those runs. CI reruns the same benches in ``signoff run``.
-Every settled run stopped with a drift between 93 and 100 uV per cycle.
+The figures below come from the schematic at the three sign-off corners, from
+``signoff run signoff/pump_sky130.toml`` of commit 30a0b71 (run folders
+``build/signoff/pump_sky130/spec/BENCH/CORNER``), with the model's prediction
+from ``taylift compare-pump design/sky130/charge_pump.json --runs
+build/signoff/pump_sky130/spec`` on those runs. CI reruns the same benches,
+except ``n3`` and ``n2``, which no row names and which now run in
+characterisation only, to keep CI within 60 minutes on two cores.
+Every settled run stopped with a drift between 95 and 100 uV per cycle.
+The largest voltage across a MOS is printed by ``taylift stress`` after each
+run; in the ``idle`` runs it is VDD.
 
 .. list-table::
    :header-rows: 1
@@ -221,10 +230,10 @@ Every settled run stopped with a drift between 93 and 100 uV per cycle.
      - 5.664 / 5.661
    * - ``vout`` N=3 (V)
      - 4.521 / 4.513
-     - 4.494 / 4.479
+     - 4.493 / 4.479
      - 4.546 / 4.535
    * - ``vout`` N=2 (V)
-     - 3.412 / 3.396
+     - 3.411 / 3.396
      - 3.392 / 3.369
      - 3.428 / 3.410
    * - ``vout`` N=1 (V)
@@ -232,38 +241,179 @@ Every settled run stopped with a drift between 93 and 100 uV per cycle.
      - 2.288 / 2.258
      - 2.309 / 2.285
    * - efficiency N=4 (%)
-     - 80.25 / 77.08
-     - 82.45 / 79.49
-     - 79.99 / 72.62
+     - 80.56 / 77.08
+     - 82.39 / 79.49
+     - 79.96 / 72.62
    * - ripple N=4 (mV)
-     - 4.65 / 4.57
+     - 4.66 / 4.57
      - 3.80 / 3.49
      - 5.34 / 6.02
    * - ripple N=1 (mV)
-     - 4.78 / 4.57
+     - 4.79 / 4.57
      - 4.06 / 3.49
      - 5.42 / 6.02
    * - rise time (us)
      - 129.0 / 125.9
      - 199.5 / 184.7
-     - 98.1 / 97.5
+     - 98.0 / 97.5
    * - idle N=4, 27 C (nA)
-     - 0.0135 / 0.0062
-     - 0.0050 / 0.0013
-     - 0.0538 / 0.0281
+     - 0.0137 / 0.0062
+     - 0.0052 / 0.0013
+     - 0.0547 / 0.0281
    * - idle N=1, 27 C (nA)
-     - 0.0130 / 0.0062
-     - 0.0051 / 0.0013
-     - 0.0503 / 0.0281
-   * - largest voltage across a MOS (V)
-     - 1.621
-     - 1.575
+     - 0.0132 / 0.0062
+     - 0.0052 / 0.0013
+     - 0.0511 / 0.0281
+   * - largest voltage across a MOS, settled benches (V)
+     - 1.620
+     - 1.572
      - 1.698
 
-The rise time at ``ss_cold`` meets its 200 us limit by only 0.5 us. The
+The rise time at ``ss_cold`` meets its 200 us limit by only 0.46 us. The
 model's rise time is 8 % short of the simulation there, more than the 7.5 %
 margin the search held, so the next sizing pass must carry the whole pump's
 miss. The idle currents are two to four times the model's, all below 0.06 nA.
+
+Mode changes
+------------
+
+The ``mode`` bench runs the count changes of the section Changing the stage
+count on the whole schematic, each from a charged N=4 (every node precharged
+at the model's settled values) into 1 uA. Each run writes its waveforms, and
+``taylift stress`` reads them after the deck and prints ``vmax_v``, the
+largest voltage between any two terminals (gate, drain, source, body) of any
+MOS over every run, which the row ``mode_overstress`` holds to the 1.95 V
+rating. The bench itself counts failed checks in ``errors``, which the
+project's row ``mode_sequence`` holds at 0:
+
+- with ``n`` set 2.5 us before ``dis`` rises, the latch, the decoder and the
+  hold latch keep the old count while ``dis`` is low;
+- ``byp[3:1]`` stays low from 20 ns after ``dis`` rises until the hold
+  releases;
+- vout and every tap are within 0.4 V of VDD when the hold releases;
+- the latch, decoder and hold latch are at the new count in the last cycle
+  of the change's window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run (``vmax_v`` over the whole run, V)
+     - tt
+     - ``ss_cold``
+     - ``ff_hot``
+   * - 4 to 1, then 1 to 4, ``n`` set before ``dis`` rises
+     - 1.839
+     - 1.876
+     - 1.753
+   * - the same, ``n`` set 2 us before ``dis`` falls
+     - 1.839
+     - 1.876
+     - 1.753
+   * - 4 to 3, ``n`` set before ``dis`` rises
+     - 1.839
+     - 1.876
+     - 1.731
+   * - 4 to 3, ``n`` set late
+     - 1.839
+     - 1.876
+     - 1.731
+   * - 4 to 1 with a 1 us ``dis`` pulse
+     - 1.839
+     - 1.876
+     - 1.731
+   * - 4 to 1 into 200 pF with the 14 us pulse
+     - 1.777
+     - 1.819
+     - 1.701
+   * - failed checks (``errors``)
+     - 0
+     - 0
+     - 0
+   * - discharge from N=4 into 100 pF / 200 pF (us)
+     - 8.90 / 16.47
+     - 9.41 / 17.42
+     - 8.31 / 15.34
+   * - vout or tap at the release, 1 us pulse / 200 pF (V)
+     - 1.527 / 1.532
+     - 1.553 / 1.572
+     - 1.419 / 1.425
+
+The figures come from ``signoff run signoff/pump_sky130.toml`` of commit
+30a0b71, run folders ``build/signoff/pump_sky130/spec/mode/CORNER``. The
+largest voltage lies in the discharge, between the ladder gate ``h_4`` and
+plate node ``b`` of stage 4 (the lift PMOS, drain to gate), where the two
+diodes of the ladder gate set it; at ``ff_hot`` it lies in stage 4's NMOS
+pair as the pump restarts. In the 1 us and 200 pF runs the detector
+released the hold 0.33 V (tt), 0.37 V (``ss_cold``) and 0.22 V (``ff_hot``)
+above VDD; the margin to the 0.4 V that the hold must keep is 28 mV at
+``ss_cold``, and the detector was not run under mismatch. The windows after
+each change are 10 us (20 us where the detector holds the pump past
+``dis``), long enough to show the new count at work but not a settled
+output; the settled outputs after each change are in the characterisation
+below, from the same bench with a longer window.
+
+Clock phases under mismatch
+---------------------------
+
+The ``phases`` bench runs the whole pump at N=4, precharged, through the
+clock's first fall and its second rise, and prints ``gap_ns``, the least time
+over every stage from one plate falling through 10 % of VDD to the other
+rising through it. The row ``nonoverlap_mc`` runs it with 40 fixed-seed
+mismatch samples at tt (``MC_MM_SWITCH=1``, seeds 1 to 40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - gap at the plates
+   * - 40 mismatch samples at tt, commit 30a0b71
+     - least 1.111 ns (sample 38), mean 1.440 ns, standard deviation
+       0.127 ns; every least gap is plate a falling and b rising, at stage 4
+   * - nominal, tt
+     - 1.426 ns (a falls, b rises) and 1.848 ns (b falls, a rises), stage 4
+   * - nominal, ``ss_cold``
+     - 2.916 ns and 3.833 ns
+   * - nominal, ``ff_hot``
+     - 0.851 ns and 1.137 ns
+
+The nominal runs are ``signoff sim signoff/pump_sky130.toml phases
+--schematic --samples 0`` on commit 30a0b71. At ``ff_hot`` the gap is under
+1 ns even without mismatch; the specification holds the row at tt only, so
+sign-off does not judge it there, and it is listed as a miss. On an earlier
+netlist with the same clock path, the bench's gap at tt agreed with a
+reading of the same run's waveforms by the pump study's own gap measurement
+within 1 ps (1.4270 against 1.4263 ns). A sample takes 12 to
+17 s of one core, against the 5 s that the plan budgeted, because loading
+the models and expanding the netlist take about 7 s of it.
+
+Characterisation
+----------------
+
+``make characterise-pump`` runs the pump's benches outside CI at the two
+corners that sign-off leaves out (ss at 125 C and ff at -40 C), the shortest
+benches (``n1`` and ``idle``) at the crossings, the mode bench with a 300 us
+window at tt for the settled output after each change, and a load sweep of
+``n4`` and ``n1`` from 0.1 to 10 uA at tt beside the model. The page Charge
+pump characterisation holds every figure with the run that made it; it is
+written by ``taylift characterise-pump --table``. Its findings:
+
+- At ss 125 C and ff -40 C every row holds on the schematic. The closest is
+  the mode bench's largest MOS voltage at ff -40 C, 1.906 V against the
+  1.95 V rating.
+- At the crossing of ss, -40 C and VDD 1.08 V the N=1 output is 1.884 V,
+  under the 1.9 V of ``vout_n1``. The specification gives no supply range
+  and sign-off runs at 1.2 V, so this is a listed miss, not a row; it marks
+  the supply's lower edge for N=1 at about 1.1 V.
+- At 10 uA, ten times the specified load, the pump collapses in simulation:
+  at N=4 the output falls below 0 V, and at N=1 the bypassed taps swing
+  below VDD. The model predicts 2.47 V and 1.29 V there. An N=4 run at
+  10 uA on the netlist before this release's mode-change fixes settled at
+  the same -1.46 V. The collapse was not analysed further and is a listed
+  miss. From 0.1 to 3 uA the outputs
+  lie within 3 % of the model; the model's efficiency is 26 % low at 0.1 uA
+  and 14 % low at 0.3 uA, where the logic's switching dominates.
 
 Edges, gap and idle current
 ---------------------------

@@ -19,7 +19,7 @@ cell ``pump_stage`` (its DRC, its LVS with each MIM written as units with
 ``m``, and its extraction, all in ``signoff run`` in CI), the timing of CI on
 two cores, the parts of the sizing tool named in the table, and the whole
 SKY130 pump as a schematic with its ``n4``, ``n3``, ``n2``, ``n1``,
-``startup`` and ``idle`` benches in ``signoff run``. Every other covering part
+``startup``, ``idle``, ``mode`` and ``phases`` benches in ``signoff run``. Every other covering part
 is marked "not built yet" in the table.
 
 Findings
@@ -46,7 +46,12 @@ Findings
        stage clock. ``n`` is latched only while ``dis`` is high, and ``dis``
        stays high until ``vout`` and every tap are within 0.4 V of VDD.
      - Mode-change testbench with the overstress check (4 to 1, 1 to 4,
-       4 to 3, and ``n`` changed with ``dis`` low). Not built yet.
+       4 to 3, and ``n`` changed with ``dis`` low). Built: the ``mode``
+       bench runs these at every sign-off corner in ``signoff run``, with
+       ``taylift stress`` on every device. On commit 30a0b71 the largest MOS
+       voltage was 1.84 V (tt), 1.88 V (``ss_cold``) and 1.75 V (``ff_hot``),
+       and no check of the bench failed. It found four faults of the
+       schematic on the way (M1 to M4 below).
    * - R2
      - With the clock stopped at ff and 27 C, SKY130 ``pfet_01v8`` at
        L 0.15 um leaks 0.73 nA/um, and eight plate drivers (4/12 um) draw
@@ -117,8 +122,10 @@ Findings
        the searched gap of 1.5 ns and edges of 0.16 ns (largest miss 1.4 % on
        SKY130 and 6.4 % on SG13G2). The ``n4`` bench of the whole pump
        schematic gives 80.0 to 82.4 % over the three corners with a gap of
-       1.4 to 1.9 ns at the plates at tt. The ``phases`` bench is not built
-       yet.
+       1.4 to 1.9 ns at the plates at tt. The ``phases`` bench runs in
+       ``signoff run`` with 40 mismatch samples at tt: least gap 1.111 ns on
+       commit 30a0b71. Nominal at ``ff_hot`` the gap is 0.851 ns, under 1 ns,
+       which the row (tt only) does not judge; it is a listed miss.
    * - R6
      - A fault aimed at a row re-runs that row at every sign-off corner.
        With five corners and the first run times, one kit with its faults
@@ -140,8 +147,13 @@ Findings
        SKY130 pump schematic and its 21 runs per configuration (``n4``,
        ``n3``, ``n2``, ``n1``, ``startup``, ``idle`` and ``model`` at three
        corners) the run of commit bb1b399 took 35 min 13 s, of which
-       ``signoff run`` on ``pump_sky130`` took 30 min 43 s. The budget of
-       ``phases`` runs is not built yet.
+       ``signoff run`` on ``pump_sky130`` took 30 min 43 s. A ``phases``
+       sample takes 12 to 17 s of one core, not the 5 s budgeted, because
+       the model load and netlist expansion alone take about 7 s. With the
+       ``mode`` and ``phases`` benches added, the CI run of commit 30a0b71
+       took 55 min 14 s (``signoff run`` on ``pump_sky130`` 49 min 1 s), too
+       close to 60 minutes, so the ``n3`` and ``n2`` benches, which no row
+       names, moved to characterisation.
    * - R7
      - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
        stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one
@@ -211,10 +223,13 @@ open in the pending list.
        before it raises ``dis``.
      - Built into the SKY130 schematic: a hold latch keeps ``byp[3:1]`` low
        from the rising edge of ``dis`` until the detector reports the pump
-       discharged. Not simulated yet, because the mode-change testbench is
-       not built. Kept as the row ``mode_overstress`` of both pump
-       configurations (at most 1.95 V on SKY130 and 1.65 V on SG13G2 between
-       any two terminals of a MOS), which is open in the pending list.
+       discharged, and the count latch opens only after the hold has stopped
+       the pump (M1 below, which the first ``mode`` run found). The ``mode``
+       bench sets ``n`` before ``dis`` rises and late in the pulse, at every
+       corner, and holds the row ``mode_overstress`` (at most 1.95 V on
+       SKY130 and 1.65 V on SG13G2 between any two terminals of a MOS): met
+       on the SKY130 schematic, and open in the pending list until the
+       layout exists. SG13G2 is not built.
    * - S2
      - Nothing defines which signal closes the output latch of the fuse read
        path. If ``rd`` falls with or before ``strobe``, the header cuts the
@@ -260,12 +275,11 @@ covers it and what that part has shown so far.
        no bias comes from another tap. The clocks stop in the clock-low phase
        (plate a low, plate b high), so the plates of each stage stay
        complementary.
-     - Fixed in the schematic. One exploratory transient of the schematic
-       before the clamp diodes of the detector's stacks were added (N=4 at tt,
-       ``dis`` high for 4.8 us, then the pump restarting; a deck outside the
-       repository) kept every MOS within 1.86 V. The ``mode`` bench, which
-       covers every corner from the rising edge of ``dis``, is not built yet
-       and is listed under ``mode_overstress``.
+     - Fixed in the schematic. The ``mode`` bench covers it at every
+       corner from the rising edge of ``dis``: its first runs found the
+       plate node ``b`` floating over the tap during the discharge (M2
+       below), and on commit 30a0b71 the largest MOS voltage over the whole
+       bench was 1.84 V (tt), 1.88 V (``ss_cold``) and 1.75 V (``ff_hot``).
    * - T2
      - A ``dis`` pulse of 1 us applies a lower count on a charged pump and
        puts 3.48 V on ``mb_3``.
@@ -273,13 +287,12 @@ covers it and what that part has shown so far.
        stopped until a detector reports ``vout`` and every tap discharged.
        The detector compares each tap's sensing PMOS with a replica at
        ``vdd``.
-     - Built, not yet measured by a project bench. Exploratory decks outside
-       the repository, on the schematic before the clamp diodes were added,
-       put the detector's threshold (a DC sweep of all taps together) 0.32 V
-       above VDD at tt, 0.20 V at ``ss_cold`` and 0.04 V at ``ff_hot``, and in
-       the transient above the hold released when ``vout`` was 0.51 V above
-       VDD, more than the plan's 0.4 V. That is a listed miss until the
-       ``mode`` bench, with its 1 us and 200 pF cases, measures it.
+     - Fixed. The ``mode`` bench's 1 us and 200 pF runs check that vout
+       and every tap are within 0.4 V of VDD when the hold releases. With the
+       detector's first load ratio the 200 pF run released at 0.42 V over
+       VDD at ``ss_cold`` (M4 below); on commit 30a0b71 the releases were
+       0.33, 0.37 and 0.22 V over VDD at tt, ``ss_cold`` and ``ff_hot``. The
+       28 mV left at ``ss_cold`` was not run under mismatch.
    * - T3
      - A rise-time term that cannot see switch size lets the search choose
        weak switches that miss ``rise_time`` at ``ss_cold``.
@@ -361,4 +374,5 @@ or of its first and fifth runs alone, on the netlist of the time.
      - The detector's load ratio (its reference current's multiple) went
        from 2.5 to 2.0, which lowers the release point by about 30 % at
        every corner.
-     - See the mode bench figures in the user guide, page Charge pump.
+     - Fixed, with a thin margin: 0.37 V over VDD at ``ss_cold`` on commit
+       30a0b71 (0.33 V at tt, 0.22 V at ``ff_hot``), not run under mismatch.

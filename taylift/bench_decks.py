@@ -388,7 +388,8 @@ def render_idle(sizes: PumpSizes, netlists: list[Path], saved: list[str]) -> str
 
 
 def render_mode(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...],
-                window: float = MODE_WINDOW) -> str:
+                window: float = MODE_WINDOW, runs: list[ModeRun] | None = None) -> str:
+    """The mode bench with the runs of mode_runs(window), or with the runs given."""
     period = 1 / sizes.clock.frequency_hz
     count = Count(STAGES)
     title = header("mode", "count changes through dis from a charged N=4 into 1 uA and 100 pF or 200 pF, with n set "
@@ -397,7 +398,7 @@ def render_mode(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: 
     return render(
         MODE_TEMPLATE,
         title=title,
-        runs=mode_runs(window),
+        runs=mode_runs(window) if runs is None else runs,
         precharge=precharge_values(precharge_nodes(STAGES, taps)),
         taps=[f"{INSTANCE}.out_{k}" for k in range(1, STAGES)],
         bypass=[f"{INSTANCE}.byp_{k}" for k in range(1, STAGES)],

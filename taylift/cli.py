@@ -3,12 +3,13 @@
 import argparse
 import sys
 
-from taylift import (bench_decks, characterise, compare, compare_pump, model_command, netlist, pump_study, search,
-                     stress)
+from taylift import (bench_decks, characterise, characterise_pump, compare, compare_pump, model_command, netlist,
+                     pump_study, search, stress)
 from taylift.errors import TayliftError
 
 # Each module adds its own subcommands, with a handler that returns the exit status
-MODULES = (netlist, compare, model_command, characterise, search, bench_decks, compare_pump, pump_study, stress)
+MODULES = (netlist, compare, model_command, characterise, search, bench_decks, compare_pump, pump_study, stress,
+           characterise_pump)
 
 
 def parser() -> argparse.ArgumentParser:

@@ -296,14 +296,12 @@ def read_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
     return figures
 
 
-def bench_folder(folders: list[Path], bench: str) -> Path:
-    """The folder of a bench's runs, in the one spec folder that holds it."""
-    holding = [folder for folder in folders if (folder / bench).is_dir()]
+def bench_folders(folders: list[Path], bench: str) -> list[Path]:
+    """The folders of a bench's runs, in every spec folder that holds it."""
+    holding = [folder / bench for folder in folders if (folder / bench).is_dir()]
     if not holding:
         raise TayliftError(f"no runs of bench {bench} under {', '.join(str(folder) for folder in folders)}")
-    if len(holding) > 1:
-        raise TayliftError(f"runs of bench {bench} under both {holding[0]} and {holding[1]}")
-    return holding[0] / bench
+    return holding
 
 
 def corner_log(folder: Path, bench: str, corner: SignoffCorner) -> Path:
@@ -323,13 +321,43 @@ def corner_log(folder: Path, bench: str, corner: SignoffCorner) -> Path:
     return found[0] / "run.log"
 
 
-def read_runs(folders: list[Path], corners: tuple[SignoffCorner, ...]) -> dict[tuple[str, str], dict[str, float]]:
+def chosen_benches(stages: str | None) -> tuple[str, ...]:
+    """The benches read for the settled stage counts given as "4,1" (None for every count), with startup and idle."""
+    if stages is None:
+        return tuple(LOGGED)
+    try:
+        counts = {int(word) for word in stages.split(",")}
+    except ValueError:
+        raise TayliftError(f"--stages {stages}: not stage counts with commas between them") from None
+    unknown = sorted(counts - set(SETTLED.values()))
+    if unknown:
+        raise TayliftError(f"--stages {stages}: no settled bench for {unknown[0]} stages (has "
+                           f"{', '.join(str(count) for count in SETTLED.values())})")
+    return tuple(bench for bench in LOGGED if bench not in SETTLED or SETTLED[bench] in counts)
+
+
+def read_runs(folders: list[Path], corners: tuple[SignoffCorner, ...], benches: tuple[str, ...] = tuple(LOGGED)
+              ) -> dict[tuple[str, str], dict[str, float]]:
     """Every logged figure of each bench at each corner, keyed by bench and corner name."""
     runs = {}
-    for bench, names in LOGGED.items():
-        folder = bench_folder(folders, bench)
+    for bench in benches:
+        names = LOGGED[bench]
+        holding = bench_folders(folders, bench)
         for corner in corners:
-            runs[bench, corner.name] = read_log(corner_log(folder, bench, corner), names)
+            # A bench may run in more than one folder (sign-off and characterisation), each corner in one of them
+            found = []
+            for folder in holding:
+                try:
+                    log = corner_log(folder, bench, corner)
+                except TayliftError:
+                    continue
+                if log.parent.is_dir():
+                    found.append(log)
+            if len(found) > 1:
+                raise TayliftError(f"runs of bench {bench} at {corner.name} under both {found[0].parent} and "
+                                   f"{found[1].parent}")
+            log = found[0] if found else corner_log(holding[0], bench, corner)
+            runs[bench, corner.name] = read_log(log, names)
     return runs
 
 
@@ -344,7 +372,7 @@ def runs_measure(runs: dict[tuple[str, str], dict[str, float]]
 def settling(runs: dict[tuple[str, str], dict[str, float]], corners: tuple[SignoffCorner, ...]) -> list[Settling]:
     return [Settling(corner.name, bench, stages, *(runs[bench, corner.name][name]
                                                    for name in ("cycles", "drift_uv", "vmax_v")))
-            for corner in corners for bench, stages in SETTLED.items()]
+            for corner in corners for bench, stages in SETTLED.items() if (bench, corner.name) in runs]
 
 
 def largest_vmax(items: list[Settling]) -> dict[str, Settling]:
@@ -451,9 +479,11 @@ def predict_pump_command(arguments: argparse.Namespace) -> int:
 def compare_pump_command(arguments: argparse.Namespace) -> int:
     figures, corners = load_figures(arguments, "compare-pump")
     if arguments.runs:
-        runs = read_runs(arguments.runs, corners)
-        comparisons = compare_figures(figures, corners, CHECKED, runs_measure(runs))
-        report(f"compare-pump: ngspice figures from the run logs of {', '.join(LOGGED)} under "
+        benches = chosen_benches(arguments.stages)
+        runs = read_runs(arguments.runs, corners, benches)
+        checks = tuple(checked for checked in CHECKED if checked.bench in benches)
+        comparisons = compare_figures(figures, corners, checks, runs_measure(runs))
+        report(f"compare-pump: ngspice figures from the run logs of {', '.join(benches)} under "
                f"{', '.join(str(folder) for folder in arguments.runs)}")
     else:
         values = read_values(arguments.values)
@@ -493,6 +523,8 @@ def register(commands: argparse._SubParsersAction) -> None:
                         help="signoff's spec folders with BENCH/CORNER/run.log of n4, n3, n2, n1, startup and idle "
                              "(build/signoff/NAME/spec after signoff run, or every build/signoff/NAME.sim.BENCH/spec "
                              "after signoff sim); gives every figure, vout at N=3 and N=2 and vmax_v included")
+    compare.add_argument("--stages", help="settled stage counts whose benches --runs reads, with commas between "
+                                          "them (default 4,3,2,1; CI runs n4 and n1 alone)")
     source.add_argument("--values", type=Path,
                         help="values table that signoff wrote (spec/values.csv); holds the specification's rows "
                              "only, so vout at N=3 and N=2 is not compared")

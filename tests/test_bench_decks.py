@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from taylift.bench_decks import (Count, benches_command, precharge_nodes, render_decks, render_idle, render_settled,
-                                 render_startup, mode_runs, saved_nodes, settled_taps)
+                                 render_mode, render_startup, mode_runs, saved_nodes, settled_taps, Change, ModeRun,
+                                 LOAD_FARADS, MODE_PULSE)
 from taylift.devices import read_devices
 from taylift.errors import TayliftError
 from taylift.kits import find_kit
@@ -28,7 +29,7 @@ def simulate(folder: Path, name: str, text: str) -> str:
     finished = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
     output = finished.stdout + finished.stderr
     for line in output.splitlines():
-        if re.match(r"\w+ = |progress:|count check|vmax_at|.* not printed", line):
+        if re.match(r"\w+ = |progress:|count check|mode check|vmax_at|.* not printed", line):
             print(line)
     return output
 
@@ -501,3 +502,103 @@ def test_mode_window_for_characterisation(cases: Path, sizes, devices, design: P
     with pytest.raises(TayliftError, match="mode window 9e-06 s is outside 1e-05 to 0.0005 s"):
         benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
                                            devices=None, output=tmp_path, load=None, only="mode", mode_window=9e-6))
+
+
+# The mode bench's checks, run in ngspice on a hand-made pump whose nodes follow known waveforms
+def mode_check_run(cases: Path, sizes, devices, tmp_path: Path, runs: list[ModeRun], **fields: float) -> str:
+    """Run a mode deck of the runs given on the hand-made pump, whose output falls from its charged value at 1 V/us
+    from dis rising (times in us) unless the fields say otherwise, and return ngspice's output."""
+    taps = settled_taps(sizes, devices, 4)
+    rise = runs[0].changes[0].rise * 1e6
+    values = dict(out_1=taps[0], out_2=taps[1], out_3=taps[2], vout=taps[3], rise=f"{{tr_1}}",
+                  rise_edge="{tr_1 + 1e-09}", vout_low_at=f"{{tr_1 + {(taps[3] - 1.2) * 1e-6}}}",
+                  tap_low_at="{tr_1 + 2e-06}", release=f"{rise + 5.5}u", release_edge=f"{rise + 5.501}u", hi=0,
+                  lo=0, byp_1=1.2, byp_2=1.2, byp_3=1.2, glitch_at=f"{rise + 1}u", glitch_top=f"{rise + 1.01}u",
+                  glitch=0, glitch_end=f"{rise + 1.02}u")
+    values.update(fields)
+    values.setdefault("restart", f"{{{str(values['release']).strip('{}')} + 50e-09}}".replace("u + ", "e-6 + "))
+    values.setdefault("restart_edge", f"{{{str(values['release']).strip('{}')} + 51e-09}}".replace("u + ", "e-6 + "))
+    netlist = tmp_path / "pump.spice"
+    netlist.write_text((cases / "bench_mode_pump.spice").read_text().format(**values))
+    saved = saved_nodes([netlist], SKY130)
+    deck = render_mode(sizes, [netlist], saved, taps, runs=runs)
+    return simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+
+
+def single_change(rise: float = 4e-6, window: float = 4e-6) -> ModeRun:
+    return ModeRun("one", "4 to 1", (Change(4, 1, False, MODE_PULSE, rise, window),), LOAD_FARADS)
+
+
+def test_mode_checks_pass_on_a_clean_change(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    output = mode_check_run(cases, sizes, devices, tmp_path, [single_change()], release="20u", release_edge="20.001u")
+    found = figures(output)
+
+    # vout falls at 1 V/us from its charged value once dis rises at 4 us, so it is 0.4 V over VDD after its charged
+    # value less 1.6 V, in us; the taps reach VDD after 2 us, earlier; the hold clears 2 us after dis falls at 18 us
+    charged = settled_taps(sizes, devices, 4)[3]
+    assert found["one_c1_discharge_us"] == pytest.approx(charged - 1.6, abs=0.01)
+    assert found["one_c1_vout_discharge_us"] == pytest.approx(charged - 1.6, abs=0.01)
+    assert found["one_c1_out_3_discharge_us"] < 2
+    assert found["one_c1_release_us"] == pytest.approx(2.0, abs=0.01)
+    assert found["discharge_us"] == pytest.approx(charged - 1.6, abs=0.01) and found["errors"] == 0
+    assert "mode check" not in output
+
+
+@pytest.mark.parametrize("early, errors", [(True, 1), (False, 0)])
+def test_mode_release_at_the_discharged_limit(cases: Path, sizes, devices, tmp_path: Path, early: bool,
+                                              errors: int) -> None:
+    # vout crosses VDD + 0.4 V at 4 us plus its charged value less 1.6 V: a release 10 ns before that is an error,
+    # 10 ns after it is not
+    crossing = 4 + settled_taps(sizes, devices, 4)[3] - 1.6
+    release = crossing - 0.01 if early else crossing + 0.01
+    output = mode_check_run(cases, sizes, devices, tmp_path, [single_change()], release=f"{release}u",
+                            release_edge=f"{release + 0.001}u")
+    assert figures(output)["errors"] == errors
+    assert ("the hold released with vout or a tap at" in output) is bool(errors)
+
+
+@pytest.mark.parametrize("glitch, errors", [(0.13, 1), (0.11, 0)])
+def test_mode_bypass_enable_while_held(cases: Path, sizes, devices, tmp_path: Path, glitch: float, errors: int
+                                       ) -> None:
+    # byp_3 may not pass a tenth of VDD (0.12 V) while the pump is held
+    output = mode_check_run(cases, sizes, devices, tmp_path, [single_change()], release="20u",
+                            release_edge="20.001u", glitch=glitch)
+    assert figures(output)["errors"] == errors
+    assert ("mode check: xdut.byp_3 reached" in output) is bool(errors)
+
+
+def test_mode_discharge_that_never_ends(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    # vout falls to VDD over 100 us and is still about 4.8 V at the run's end: the discharge and the release at 20 us
+    # are failed checks, and no discharge time is printed, none from an earlier measure
+    output = mode_check_run(cases, sizes, devices, tmp_path, [single_change()], release="20u",
+                            release_edge="20.001u", vout_low_at="{tr_1 + 1e-04}")
+    found = figures(output)
+    assert "one_c1_discharge_us" not in found and "one_c1_vout_discharge_us" not in found
+    assert "mode check: vout and the taps did not all come within 0.4 V of VDD in one_c1" in output
+    assert "mode check: the hold released with vout or a tap at" in output
+    assert found["errors"] == 2 and found["discharge_us"] == 0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_mode_discharge_worst_of_two_runs(cases: Path, sizes, devices, tmp_path: Path, order: int) -> None:
+    # The output falls to VDD over 1.1 times the time at which dis rises, and crosses VDD + 0.4 V at 10/11 of that,
+    # so the run whose dis rises at 5 us discharges in 5 us and the one at 4 us in 4 us; the summary is the longer,
+    # in either order
+    runs = [ModeRun(name, "4 to 1", (Change(4, 1, False, MODE_PULSE, rise, 4e-6),), LOAD_FARADS)
+            for name, rise in (("early", 4e-6), ("later", 5e-6))]
+    output = mode_check_run(cases, sizes, devices, tmp_path, runs if order == 0 else runs[::-1],
+                            vout_low_at="{tr_1 + 1.1 * tr_1}", release="{tr_1 + 15e-06}",
+                            release_edge="{tr_1 + 15.001e-06}")
+    found = figures(output)
+    print({name: value for name, value in found.items() if "discharge" in name})
+    assert found["early_c1_discharge_us"] == pytest.approx(4.0, abs=0.02)
+    assert found["later_c1_discharge_us"] == pytest.approx(5.0, abs=0.02)
+    assert found["discharge_us"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_mode_change_that_keeps_the_old_count(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    # lat_1 and cnt_1 stay at VDD after the release, so the pump is not at N=1 at the end: two failed checks
+    output = mode_check_run(cases, sizes, devices, tmp_path, [single_change()], release="20u", release_edge="20.001u",
+                            hi=1.2)
+    assert figures(output)["errors"] == 2
+    assert "mode check: xdut.lat_1 strays by" in output and "mode check: xdut.cnt_1 strays by" in output

@@ -1,6 +1,7 @@
 """Whole-pump comparison tests."""
 
 import argparse
+import re
 import shutil
 from pathlib import Path
 
@@ -25,9 +26,12 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
-def run(cases: Path, values: Path | None = None, command: str = "compare-pump", runs: list[Path] | None = None) -> int:
+def run(cases: Path, values: Path | None = None, command: str = "compare-pump", runs: list[Path] | None = None,
+        stages: str | None = None) -> int:
     words = [command, str(cases / "pump_sizes.json"), "--devices", str(cases / "pump_devices.json"),
              "--fit", str(cases / "pump_rise_fit.json")]
+    if stages is not None:
+        words += ["--stages", stages]
     if values is not None:
         words += ["--values", str(values)]
     if runs is not None:
@@ -251,7 +255,17 @@ def test_run_logs_of_separate_sims(cases: Path, tmp_path: Path, capsys: pytest.C
     print(caught.value)
     assert str(caught.value).startswith("no runs of bench idle under ")
     shutil.copytree(folders[2] / "n2", folders[0] / "n2")
-    with pytest.raises(TayliftError, match=f"runs of bench n2 under both {folders[0]} and {folders[2]}"):
+    with pytest.raises(TayliftError, match=f"runs of bench n2 at tt under both {folders[0]}/n2/tt and "
+                                           f"{folders[2]}/n2/tt"):
+        run(cases, runs=folders)
+
+    # A bench split over two folders, each corner in one of them, as sign-off and characterisation leave it
+    shutil.rmtree(folders[0] / "n2")
+    (folders[0] / "n2").mkdir()
+    shutil.move(folders[2] / "n2" / "ss_cold", folders[0] / "n2" / "ss_cold")
+    assert run(cases, runs=folders) == 0
+    shutil.rmtree(folders[2] / "n2" / "tt")
+    with pytest.raises(TayliftError, match="n2/tt/run.log: no run log"):
         run(cases, runs=folders)
 
 
@@ -381,3 +395,24 @@ def test_vmax_from_the_post_log(cases: Path, tmp_path: Path) -> None:
     (folder / "n1" / "tt" / "post.log").write_text("Error: no such vector v(xdut.nokit)\nvmax_v = 1.43\n")
     with pytest.raises(TayliftError, match="post.log:1: ngspice reported"):
         read_log(log, ("vmax_v",))
+
+
+def test_runs_of_some_stage_counts(cases: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    # With the n3 and n2 runs gone, --stages 4,1 compares the rest, and without it the missing bench fails
+    folder = copied_runs(cases, tmp_path)
+    for bench in ("n3", "n2"):
+        shutil.rmtree(folder / bench)
+    assert run(cases, runs=[folder], stages="4,1") == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "run logs of n4, n1, startup, idle under" in output
+    assert not re.search(r"(?m)^tt +3 vout", output) and re.search(r"(?m)^tt +4 vout", output)
+    with pytest.raises(TayliftError, match="no runs of bench n3"):
+        run(cases, runs=[folder])
+
+
+@pytest.mark.parametrize("stages, words", [("4,5", "no settled bench for 5 stages"),
+                                           ("4;1", "not stage counts with commas between them")])
+def test_wrong_stage_counts_fail(cases: Path, tmp_path: Path, stages: str, words: str) -> None:
+    with pytest.raises(TayliftError, match=words):
+        run(cases, runs=[copied_runs(cases, tmp_path)], stages=stages)

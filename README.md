@@ -2,7 +2,7 @@
 
 Taylift sizes reconfigurable cross-coupled (Pelliconi) charge pumps and proves the sizes on blocks that pass sign-off on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The blocks are a four-stage pump for harvester-fed sensor nodes (VDD 1.2 V, 1 MHz, 1 uA into 100 pF, stage count 1 to 4 by bypass switches) and the read path of an 8-bit poly-fuse trim array. Everything is built from source by `make` and judged by `signoff run`.
 
-This release contains the sizing tool: the analytic pump model, the device data of both kits, the search that chooses the pump's sizes, the netlist generators of both kits, and the comparison of every prediction with ngspice on chains of 1 to 4 transistor-level stages at the three sign-off corners. It also contains the doubler stage `pump_stage` on SKY130, drawn from the searched sizes, with its sign-off checks and a testbench on its extracted netlist, and the whole SKY130 pump as a schematic (clock generator, count latch and decoder, clock gates and drivers, stages, bypass switches, discharge ladder and detector) with its output, start-up and idle benches in `signoff run`. The pump's layout, its mode-change and clock-phase benches, the SG13G2 pump and the fuse read path are not built yet. Every row, cell and fault that is still open is listed in `signoff/pending`.
+This release contains the sizing tool: the analytic pump model, the device data of both kits, the search that chooses the pump's sizes, the netlist generators of both kits, and the comparison of every prediction with ngspice on chains of 1 to 4 transistor-level stages at the three sign-off corners. It also contains the doubler stage `pump_stage` on SKY130, drawn from the searched sizes, with its sign-off checks and a testbench on its extracted netlist, and the whole SKY130 pump as a schematic (clock generator, count latch and decoder, clock gates and drivers, stages, bypass switches, discharge ladder and detector) with its output, start-up, idle, mode-change and clock-phase benches in `signoff run`, the overstress check on every bench's waveforms, and its characterisation at the corners and loads that sign-off leaves out. The pump's layout, the SG13G2 pump and the fuse read path are not built yet. Every row, cell and fault that is still open is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -29,6 +29,11 @@ The command `taylift` has one subcommand per step. The steps that run ngspice ta
 | `taylift compare` | chains of 1 to 4 stages on both kits at every sign-off corner, and a start-up run per corner, against the model | `build/compare/model_table.json`, with `--record` `design/KIT/model_miss.json` |
 | `taylift stage SIZES --netlist N` | the single-stage bench | nothing |
 | `taylift benchmark KIT` | times the search against one ngspice run of the `n4` length | nothing |
+| `taylift netlist SIZES --write pump` | the whole SKY130 pump's schematic | `design/sky130/charge_pump.spice` |
+| `taylift benches SIZES --netlist N` | the pump's sign-off decks; `--load`, `--only` and `--mode-window` write characterisation variants | `benches/sky130/*.sp` |
+| `taylift stress --kit KIT --cell CELL` | the overstress check: the largest voltage between two terminals of every MOS and MIM in a run's raw files, run by signoff after each pump bench | nothing |
+| `taylift compare-pump SIZES --runs DIR` | the model of the whole pump beside the figures of a sign-off run | nothing |
+| `taylift characterise-pump` | runs the pump's benches at the corners and loads that sign-off leaves out, and writes their table | `doc/charge_pump_characterisation.rst` |
 
 Every generated file is committed with the command that wrote it in its `source` key or first line. The search runs in `make` only when one of its inputs changed: the limits file, the device data, the rise fit, the recorded misses, its settings and the model's source files, whose hash it keeps in `charge_pump.json`. The model, its device data and the search are described in `doc/sizing.rst`.
 
@@ -84,7 +89,7 @@ signoff run signoff/fuse_sky130.toml
 signoff run signoff/fuse_sg13g2.toml
 ```
 
-The SKY130 configuration names the whole pump `charge_pump` with its schematic, `design/sky130/charge_pump.spice`, and runs its decks `benches/sky130/n4.sp`, `n3.sp`, `n2.sp`, `n1.sp`, `startup.sp` and `idle.sp` at every corner. Until the pump is drawn, each row is judged on the schematic as ROW/schematic and the row itself stays on the pending list. `make benches` writes the decks from the sizes and the netlist with `taylift benches`, and `make compare-pump` prints the model's prediction for the whole pump beside the figures of the last `signoff run`. The figures of the schematic are in the user guide, page Charge pump, section Simulated performance.
+The SKY130 configuration names the whole pump `charge_pump` with its schematic, `design/sky130/charge_pump.spice`, and runs its decks `benches/sky130/n4.sp`, `n1.sp`, `startup.sp`, `idle.sp` and `mode.sp` at every corner, and `phases.sp` with 40 mismatch samples at tt. The decks `n3.sp` and `n2.sp`, which no row names, run in characterisation only (`make characterise-pump`, configuration `characterise/pump_sky130.toml`), because CI must end within 60 minutes on two cores. After each run, `taylift stress` reads the raw files that the deck wrote and prints `vmax_v`, the largest voltage between two terminals of any MOS of the pump, which the row `mode_overstress` judges on the mode bench. Until the pump is drawn, each row is judged on the schematic as ROW/schematic and the row itself stays on the pending list. `make benches` writes the decks from the sizes and the netlist with `taylift benches`, and `make compare-pump` prints the model's prediction for the whole pump beside the figures of the last `signoff run` (N=4 and N=1; `taylift compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec build/characterise/runs --stages 4,3,2,1` adds N=3 and N=2 from the characterisation runs). The figures of the schematic are in the user guide, page Charge pump, section Simulated performance.
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of every configuration in this release. The limits files `signoff/NAME.limits.toml` are copies of the locked specification and are never edited. Each configuration includes its limits file and adds the cells, the project's own rows and the fault entries.
 
