@@ -113,7 +113,7 @@ characterise-pump: $(STAMP) | pdk-guard ## SKY130 pump at the corners outside si
 			--load $${pair#*:} -o build/characterise/decks/load_$${pair%%:*} || exit 1; \
 	done
 	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice --only mode \
-		--mode-window 3e-4 -o build/characterise/decks/mode_settled
+		--mode-window 3e-4 --mode-runs down1_early,down3_early -o build/characterise/decks/mode_settled
 	$(TAYLIFT) characterise-pump --run --jobs $(CHARACTERISE_JOBS); status=$$?; \
 	$(TAYLIFT) characterise-pump --table && exit $$status
 

@@ -350,8 +350,12 @@ above VDD; the margin to the 0.4 V that the hold must keep is 28 mV at
 ``ss_cold``, and the detector was not run under mismatch. The windows after
 each change are 10 us (20 us where the detector holds the pump past
 ``dis``), long enough to show the new count at work but not a settled
-output; the settled outputs after each change are in the characterisation
-below, from the same bench with a longer window.
+output. The same bench with a 300 us window at tt (characterisation, run
+folder ``build/characterise/runs/mode_settled/tt``) settles at 2.301 V after
+4 to 1, 5.628 V after 1 to 4 (still 116 uV per cycle from settled) and
+4.524 V after 4 to 3, against 2.301, 5.630 and 4.521 V from the ``n1``,
+``n4`` and ``n3`` benches, with no failed check and at most 1.839 V on any
+MOS.
 
 Clock phases under mismatch
 ---------------------------

@@ -34,11 +34,11 @@ LOAD_AMPS = 1e-6
 LOAD_FARADS = 100e-12
 CLOCK_EDGE = 1e-9
 
-# Mode changes, times in s. Each run starts precharged at N=4 and runs MODE_LEAD before its first dis pulse, and a second
-# change starts MODE_NEXT after the first one's window; n is set MODE_EARLY before dis rises, or MODE_LATE before dis
-# falls when it is set late. The compliant pulse is longer than the discharge into 100 pF at every sign-off corner
-# (8.4 to 9.3 us in the first runs of this bench); the short one is the T2 case. After dis falls each change runs a
-# window at the new count, longer where the detector holds the pump past dis. The windows show the new count
+# Mode changes, times in s. Each run starts precharged at N=4 and runs MODE_LEAD before its first dis pulse, and a
+# second change starts MODE_NEXT after the first one's window; n is set MODE_EARLY before dis rises, or MODE_LATE
+# before dis falls when it is set late. The compliant pulse is longer than the discharge into 100 pF at every
+# sign-off corner (8.3 to 9.4 us in the runs of this bench); the short one is the T2 case. After dis falls each change
+# runs a window at the new count, longer where the detector holds the pump past dis. The windows show the new count
 # applied and the output moving, not its settled value, which characterisation runs with a longer window.
 MODE_LEAD = 5.25e-6
 MODE_NEXT = 3.25e-6
@@ -412,7 +412,8 @@ def render_mode(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: 
 
 
 def render_decks(sizes: PumpSizes, devices: KitData, netlists: list[Path], saved: list[str],
-                 load_amps: float = LOAD_AMPS, window: float = MODE_WINDOW) -> dict[str, str]:
+                 load_amps: float = LOAD_AMPS, window: float = MODE_WINDOW, runs: list[ModeRun] | None = None
+                 ) -> dict[str, str]:
     """Every deck by bench name. A load or mode window other than the sign-off one is for characterisation."""
     if sizes.stages != STAGES:
         raise TayliftError(f"{sizes.path}: the benches are written for {STAGES} stages, not {sizes.stages}")
@@ -425,7 +426,7 @@ def render_decks(sizes: PumpSizes, devices: KitData, netlists: list[Path], saved
                                              settled_taps(sizes, devices, stages, load_amps), load_amps)
     decks["startup"] = render_startup(sizes, netlists, saved, settled_taps(sizes, devices, STAGES))
     decks["idle"] = render_idle(sizes, netlists, saved)
-    decks["mode"] = render_mode(sizes, netlists, saved, settled_taps(sizes, devices, STAGES), window)
+    decks["mode"] = render_mode(sizes, netlists, saved, settled_taps(sizes, devices, STAGES), window, runs)
 
     # The phases deck has a module of its own, which imports this one
     from taylift.phases_deck import render_phases
@@ -450,7 +451,15 @@ def benches_command(arguments: argparse.Namespace) -> int:
         raise TayliftError(f"--load applies to {', '.join(sorted(LOADED_BENCHES))} alone; choose them with --only")
     if not MODE_WINDOW <= window <= MODE_WINDOW_LIMIT:
         raise TayliftError(f"mode window {window:g} s is outside {MODE_WINDOW:g} to {MODE_WINDOW_LIMIT:g} s")
-    decks = render_decks(sizes, devices, arguments.netlist, saved, load, window)
+    runs = None
+    if arguments.mode_runs is not None:
+        known = {run.name: run for run in mode_runs(window)}
+        names = arguments.mode_runs.split(",")
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise TayliftError(f"no mode run {unknown[0]}; the runs are {', '.join(known)}")
+        runs = [known[name] for name in names]
+    decks = render_decks(sizes, devices, arguments.netlist, saved, load, window, runs)
     for bench in chosen:
         written = write_text(Path(output) / f"{bench}.sp", decks[bench])
         report(f"benches: wrote {written}")
@@ -468,6 +477,8 @@ def register(commands: argparse._SubParsersAction) -> None:
     benches.add_argument("--load", type=float, help=f"load current in A for characterisation (default "
                          f"{LOAD_AMPS:g}); the precharge follows the model at that load")
     benches.add_argument("--only", help="comma-separated benches to write (default all)")
+    benches.add_argument("--mode-runs", help="comma-separated runs of the mode bench to write (default all), for "
+                         "characterisation")
     benches.add_argument("--mode-window", type=float, help=f"time in s that the mode bench runs after each change "
                          f"(default {MODE_WINDOW:g}); a longer one lets the output settle, for characterisation")
     benches.set_defaults(handler=benches_command)

@@ -59,10 +59,12 @@ GROUPS = {"corners": "Corners outside sign-off", "crossings": "Crossings", "load
 UNSIGNED_BENCHES = ("n3", "n2")
 SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# The mode bench with a window long enough for the output to settle after each change, at tt. Its deck is written by
-# taylift benches --only mode --mode-window with this window into the folder that the configuration names.
+# The mode bench with a window long enough for the output to settle after each change, at tt, with the runs whose
+# changes end at different counts. Its deck is written by taylift benches --only mode --mode-window --mode-runs with
+# this window and these runs into the folder that the configuration names.
 SETTLED_BENCH = "mode_settled"
 SETTLED_WINDOW = 300e-6
+SETTLED_RUNS = ("down1_early", "down3_early")
 
 # The leakage rows run at 27 C; the idle bench also runs at each extra corner's own temperature
 IDLE_TEMP_C = 27.0
@@ -81,7 +83,7 @@ FIGURES = {
     "mode": (("errors", ""), ("discharge_us", "us"), *STRESS),
     "phases": (("gap_ns", "ns"), ("gap_ab_ns", "ns"), ("gap_ba_ns", "ns"), *STRESS),
     SETTLED_BENCH: (("errors", ""), *((f"{run.name}_c{index}_{figure}", unit)
-                                     for run in mode_runs(SETTLED_WINDOW)
+                                     for run in mode_runs(SETTLED_WINDOW) if run.name in SETTLED_RUNS
                                      for index, _ in enumerate(run.changes, start=1)
                                      for figure, unit in (("vout", "V"), ("drift_uv", "uV"))), *STRESS),
 }
@@ -663,7 +665,9 @@ def document(cases: list[Case], root: Path, spec: Specification, models: dict[st
                           "fast transistors with low capacitance (``ff_hot_lowcap``). They run on the shortest "
                           "benches, ``n1`` and ``idle`` at 27 C."}
     texts["settled"] = ("The mode bench runs here with a window of 300 us after each change, in place of sign-off's "
-                        "10 us, so that the output settles at its new count; each change's output is the mean over "
+                        "10 us, so that the output settles at its new count: 4 to 1 then 1 to 4, and 4 to 3, each "
+                        "with n set before dis rises. The runs with n set late, with a 1 us pulse and into 200 pF "
+                        "end at the same counts and are left out for time. Each change's output is the mean over "
                         "the last cycle of its window, with the drift per cycle over the last two.")
     texts["stages"] = ("The ``n3`` and ``n2`` benches, which no row of the specification names, run here at the "
                        "sign-off corners, because CI leaves them out to end within 60 minutes on two cores.")

@@ -283,8 +283,8 @@ def read_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
             said = f" (the log says: {reasons[0]})" if reasons else ""
             raise TayliftError(f"{path}: {name} is not printed{said}")
         if len(found) > 1:
-            raise TayliftError(f"{path}: {name} is printed {len(found)} times ({', '.join(place for place, _, _ in found)}"
-                               f"), not once")
+            places = ", ".join(place for place, _, _ in found)
+            raise TayliftError(f"{path}: {name} is printed {len(found)} times ({places}), not once")
         place, word, rest = found[0]
         try:
             value = float(word)

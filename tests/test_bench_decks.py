@@ -112,7 +112,8 @@ def test_missing_netlist_fails(tmp_path: Path) -> None:
 def test_garbled_sizes_fail(cases: Path, tmp_path: Path, fails_in_one_line: Callable) -> None:
     def command(path: Path) -> int:
         return benches_command(argparse.Namespace(sizes=path, netlist=[cases / "bench_pump.spice"], devices=None,
-                                                  output=tmp_path, load=None, only=None, mode_window=None))
+                                                  output=tmp_path, load=None, only=None, mode_window=None,
+                                                  mode_runs=None))
 
     fails_in_one_line(command, cases / "bench_garbled_sizes.json", ["not JSON"])
     assert not list(tmp_path.iterdir())
@@ -193,7 +194,7 @@ def test_rendered_decks(cases: Path, sizes, devices) -> None:
 def test_command_writes_every_deck(cases: Path, design: Path, tmp_path: Path) -> None:
     status = benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
                                                 devices=None, output=tmp_path / "benches", load=None, only=None,
-                                                mode_window=None))
+                                                mode_window=None, mode_runs=None))
     written = sorted(path.name for path in (tmp_path / "benches").iterdir())
     print(written)
     assert status == 0
@@ -491,7 +492,8 @@ def test_command_refuses_wrong_choices(cases: Path, design: Path, tmp_path: Path
                                        ) -> None:
     with pytest.raises(TayliftError, match=words):
         benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                           devices=None, output=tmp_path, load=load, only=only, mode_window=None))
+                                           devices=None, output=tmp_path, load=load, only=only, mode_window=None,
+                                           mode_runs=None))
     assert not list(tmp_path.iterdir())
 
 
@@ -501,7 +503,8 @@ def test_mode_window_for_characterisation(cases: Path, sizes, devices, design: P
     assert runs["short_pulse"].changes[0].window == pytest.approx(300e-6)
     with pytest.raises(TayliftError, match="mode window 9e-06 s is outside 1e-05 to 0.0005 s"):
         benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                           devices=None, output=tmp_path, load=None, only="mode", mode_window=9e-6))
+                                           devices=None, output=tmp_path, load=None, only="mode", mode_window=9e-6,
+                                           mode_runs=None))
 
 
 # The mode bench's checks, run in ngspice on a hand-made pump whose nodes follow known waveforms
@@ -602,3 +605,17 @@ def test_mode_change_that_keeps_the_old_count(cases: Path, sizes, devices, tmp_p
                             hi=1.2)
     assert figures(output)["errors"] == 2
     assert "mode check: xdut.lat_1 strays by" in output and "mode check: xdut.cnt_1 strays by" in output
+
+
+def test_mode_runs_chosen_for_characterisation(cases: Path, design: Path, tmp_path: Path) -> None:
+    def write(names: str) -> str:
+        benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
+                                           devices=None, output=tmp_path, load=None, only="mode", mode_window=3e-4,
+                                           mode_runs=names))
+        return (tmp_path / "mode.sp").read_text()
+
+    deck = write("down3_early,down1_early")
+    assert deck.index("* Run down3_early:") < deck.index("* Run down1_early:")
+    assert "* Run down1_late:" not in deck and "tran 10n 319.25u" in deck
+    with pytest.raises(TayliftError, match="no mode run down2_early; the runs are down1_early, down1_late"):
+        write("down1_early,down2_early")

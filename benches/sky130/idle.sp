@@ -285,42 +285,42 @@ let rail = vecmin(v(vdd))
 let stray = vecmax(abs(v(xdut.lat_1) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_1 strays by $&stray V from VDD, so the pump is not at N=4
+  echo count check: xdut.lat_1 strays by $&stray V from VDD: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.lat_0) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_0 strays by $&stray V from VDD, so the pump is not at N=4
+  echo count check: xdut.lat_0 strays by $&stray V from VDD: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.cnt_1) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_1 strays by $&stray V from VDD, so the pump is not at N=4
+  echo count check: xdut.cnt_1 strays by $&stray V from VDD: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.cnt_0) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_0 strays by $&stray V from VDD, so the pump is not at N=4
+  echo count check: xdut.cnt_0 strays by $&stray V from VDD: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.byp_1) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_1 strays by $&stray V from 0 V, so the pump is not at N=4
+  echo count check: xdut.byp_1 strays by $&stray V from 0 V: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.byp_2) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_2 strays by $&stray V from 0 V, so the pump is not at N=4
+  echo count check: xdut.byp_2 strays by $&stray V from 0 V: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.byp_3) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_3 strays by $&stray V from 0 V, so the pump is not at N=4
+  echo count check: xdut.byp_3 strays by $&stray V from 0 V: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.hold) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.hold strays by $&stray V from 0 V, so the pump is not at N=4
+  echo count check: xdut.hold strays by $&stray V from 0 V: the pump is not at N=4
 end
   let level = v(xdut.lat_1)
   echo lat_1_n4_v = $&level
@@ -341,7 +341,7 @@ end
   let supply_na = -1e9 * i(vvdd)
   let imbalance_na = abs(1e9 * (i(vvdd) + i(vvss) + i(vclk) + i(vdis) + i(vn1) + i(vn0)))
   if imbalance_na > 0.01 * abs(supply_na) + 0.1
-    echo ivdd_n4_na not printed: the supply currents miss balance by $&imbalance_na nA, so the operating point is false
+    echo ivdd_n4_na not printed: the supply currents miss balance by $&imbalance_na nA: the operating point is false
   else
   if count_errors eq 0
     echo ivdd_n4_na = $&supply_na
@@ -374,42 +374,42 @@ let rail = vecmin(v(vdd))
 let stray = vecmax(abs(v(xdut.lat_1) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_1 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.lat_1 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.lat_0) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_0 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.lat_0 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.cnt_1) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_1 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.cnt_1 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.cnt_0) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_0 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.cnt_0 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.byp_1) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_1 strays by $&stray V from VDD, so the pump is not at N=1
+  echo count check: xdut.byp_1 strays by $&stray V from VDD: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.byp_2) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_2 strays by $&stray V from VDD, so the pump is not at N=1
+  echo count check: xdut.byp_2 strays by $&stray V from VDD: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.byp_3) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_3 strays by $&stray V from VDD, so the pump is not at N=1
+  echo count check: xdut.byp_3 strays by $&stray V from VDD: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.hold) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.hold strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.hold strays by $&stray V from 0 V: the pump is not at N=1
 end
   let level = v(xdut.lat_1)
   echo lat_1_n1_v = $&level
@@ -430,7 +430,7 @@ end
   let supply_na = -1e9 * i(vvdd)
   let imbalance_na = abs(1e9 * (i(vvdd) + i(vvss) + i(vclk) + i(vdis) + i(vn1) + i(vn0)))
   if imbalance_na > 0.01 * abs(supply_na) + 0.1
-    echo ivdd_n1_na not printed: the supply currents miss balance by $&imbalance_na nA, so the operating point is false
+    echo ivdd_n1_na not printed: the supply currents miss balance by $&imbalance_na nA: the operating point is false
   else
   if count_errors eq 0
     echo ivdd_n1_na = $&supply_na

@@ -313,42 +313,42 @@ let rail = vecmin(v(vdd))
 let stray = vecmax(abs(v(xdut.lat_1) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_1 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.lat_1 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.lat_0) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_0 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.lat_0 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.cnt_1) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_1 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.cnt_1 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.cnt_0) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_0 strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.cnt_0 strays by $&stray V from 0 V: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.byp_1) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_1 strays by $&stray V from VDD, so the pump is not at N=1
+  echo count check: xdut.byp_1 strays by $&stray V from VDD: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.byp_2) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_2 strays by $&stray V from VDD, so the pump is not at N=1
+  echo count check: xdut.byp_2 strays by $&stray V from VDD: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.byp_3) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_3 strays by $&stray V from VDD, so the pump is not at N=1
+  echo count check: xdut.byp_3 strays by $&stray V from VDD: the pump is not at N=1
 end
 let stray = vecmax(abs(v(xdut.hold) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.hold strays by $&stray V from 0 V, so the pump is not at N=1
+  echo count check: xdut.hold strays by $&stray V from 0 V: the pump is not at N=1
 end
 
 * Write the whole run's saved nodes for the overstress check, which prints vmax_v after the run

@@ -325,7 +325,7 @@ end
 let target = 0.9 * mean_now
 set settling_plot = $curplot
 set target_volts = $&target
-echo progress: settled at $&mean_now V after $&cycles cycles in $settling_plot, drift $&drift_uv uV per cycle, target $&target V
+echo progress: settled at $&mean_now V after $&cycles cycles in $settling_plot with a drift of $&drift_uv uV per cycle and a target of $&target V
 
 * Start again from 0 V and stop at the crossing, which needs only a few mV of accuracy
 delete all
@@ -349,42 +349,42 @@ let rail = vecmin(v(vdd))
 let stray = vecmax(abs(v(xdut.lat_1) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_1 strays by $&stray V from VDD in $run_plot, so the pump is not at N=4
+  echo count check: xdut.lat_1 strays by $&stray V from VDD in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.lat_0) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.lat_0 strays by $&stray V from VDD in $run_plot, so the pump is not at N=4
+  echo count check: xdut.lat_0 strays by $&stray V from VDD in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.cnt_1) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_1 strays by $&stray V from VDD in $run_plot, so the pump is not at N=4
+  echo count check: xdut.cnt_1 strays by $&stray V from VDD in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.cnt_0) - 1 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.cnt_0 strays by $&stray V from VDD in $run_plot, so the pump is not at N=4
+  echo count check: xdut.cnt_0 strays by $&stray V from VDD in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.byp_1) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_1 strays by $&stray V from 0 V in $run_plot, so the pump is not at N=4
+  echo count check: xdut.byp_1 strays by $&stray V from 0 V in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.byp_2) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_2 strays by $&stray V from 0 V in $run_plot, so the pump is not at N=4
+  echo count check: xdut.byp_2 strays by $&stray V from 0 V in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.byp_3) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.byp_3 strays by $&stray V from 0 V in $run_plot, so the pump is not at N=4
+  echo count check: xdut.byp_3 strays by $&stray V from 0 V in $run_plot: the pump is not at N=4
 end
 let stray = vecmax(abs(v(xdut.hold) - 0 * v(vdd)))
 if stray > 0.1 * rail
   let count_errors = count_errors + 1
-  echo count check: xdut.hold strays by $&stray V from 0 V in $run_plot, so the pump is not at N=4
+  echo count check: xdut.hold strays by $&stray V from 0 V in $run_plot: the pump is not at N=4
 end
 let count_errors = count_errors + $errors_text
 set errors_text = $&count_errors

@@ -5,6 +5,6 @@ let rail = vecmin(v(vdd))
 let stray = vecmax(abs(v({{ node }}) - {{ level }} * v(vdd)))
 if stray > {{ rail_share }} * rail
   let count_errors = count_errors + 1
-  echo count check: {{ node }} strays by $&stray V from {{ "VDD" if level else "0 V" }}{{ suffix }}, so the pump is not at N={{ count.stages }}
+  echo count check: {{ node }} strays by $&stray V from {{ "VDD" if level else "0 V" }}{{ suffix }}: the pump is not at N={{ count.stages }}
 end
 {% endfor %}

@@ -58,7 +58,7 @@ if length(v(vdd)) eq 1
   let supply_na = -1e9 * i(vvdd)
   let imbalance_na = abs(1e9 * (i(vvdd) + i(vvss) + i(vclk) + i(vdis) + i(vn1) + i(vn0)))
   if imbalance_na > {{ balance_share }} * abs(supply_na) + {{ balance_floor_na }}
-    echo {{ point.figure }} not printed: the supply currents miss balance by $&imbalance_na nA, so the operating point is false
+    echo {{ point.figure }} not printed: the supply currents miss balance by $&imbalance_na nA: the operating point is false
   else
   if count_errors eq 0
     echo {{ point.figure }} = $&supply_na

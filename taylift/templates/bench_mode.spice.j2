@@ -81,7 +81,7 @@ let stray = abs(v({{ node }}) - {{ level }} * v(vdd))
 meas tran stray_max max stray from={{ change.n_time | spice }} to={{ change.rise | spice }}
 if stray_max > vrail
   let errors = errors + 1
-  echo mode check: {{ node }} moved by $&stray_max V while dis was low in {{ tag }}, so n acted without dis
+  echo mode check: {{ node }} moved by $&stray_max V while dis was low in {{ tag }}: n acted without dis
 end
 {% endfor %}
 meas tran mean_before avg v({{ output }}) from={{ (change.n_time - period) | spice }} to={{ change.n_time | spice }}
@@ -138,7 +138,7 @@ else
   meas tran highest_at_release find highest at=$&released
   if highest_at_release > vlimit
     let errors = errors + 1
-    echo mode check: the hold released with vout or a tap at $&highest_at_release V in {{ tag }}, above VDD + {{ discharged_margin }} V
+    echo mode check: the hold released with vout or a tap at $&highest_at_release V in {{ tag }}: above VDD + {{ discharged_margin }} V
   end
 end
 
@@ -148,7 +148,7 @@ let stray = abs(v({{ node }}) - {{ level }} * v(vdd))
 meas tran stray_max max stray from={{ (change.end - period) | spice }} to={{ change.end | spice }}
 if stray_max > vrail
   let errors = errors + 1
-  echo mode check: {{ node }} strays by $&stray_max V at the end of {{ tag }}, so the pump is not at N={{ change.new }}
+  echo mode check: {{ node }} strays by $&stray_max V at the end of {{ tag }}: the pump is not at N={{ change.new }}
 end
 {% endfor %}
 meas tran mean_last avg v({{ output }}) from={{ (change.end - period) | spice }} to={{ change.end | spice }}

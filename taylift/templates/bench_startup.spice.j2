@@ -37,7 +37,7 @@ set strict_errorhandling
 let target = {{ rise_share }} * mean_now
 set settling_plot = $curplot
 set target_volts = $&target
-echo progress: settled at $&mean_now V after $&cycles cycles in $settling_plot, drift $&drift_uv uV per cycle, target $&target V
+echo progress: settled at $&mean_now V after $&cycles cycles in $settling_plot with a drift of $&drift_uv uV per cycle and a target of $&target V
 
 * Start again from 0 V and stop at the crossing, which needs only a few mV of accuracy
 delete all
