@@ -350,9 +350,10 @@ or of its first and fifth runs alone, on the netlist of the time.
      - Two long PMOS per stage, their gates at ``h``, hold ``b`` at the
        stage output and ``a`` at its input while the ladder runs. Moving
        the lift's gate to the stage input instead removed this case but let
-       ``a`` float 0.7 V over the input (2.13 V on the lift) and let ``h``
-       droop between lifts, which cost 5.5 points of efficiency at
-       ``ff_hot``, so it was not kept.
+       ``a`` float 0.7 V over the input (2.13 V on the lift), and with that
+       gate and both holders at the lift's 0.42/0.25 um the N=4 efficiency
+       at ``ff_hot`` was 74.47 % against 79.96 % as built (which change cost
+       it was not run apart), so it was not kept.
      - Fixed.
    * - M3
      - At the end of a discharge the ladder gates sat near 0 V, so every

@@ -163,8 +163,9 @@ def stage_cells(circuit: CircuitSizes) -> list[Cell]:
     to the input with their gates at h, hold the top plates at the stage's output and input while the ladder
     discharges the stage. Without them b floated about a PMOS threshold over the output while the ladder pulled h
     about 1.7 V under it, and the mode bench measured 2.19 V from b to h on the lift PMOS at tt. With the lift's
-    gate moved to the stage input instead, a floated 0.7 V over the input and the lift saw 2.13 V, and h drooped
-    between lifts, which cost 5.5 points of efficiency at ff_hot."""
+    gate moved to the stage input instead, a floated 0.7 V over the input and the lift saw 2.13 V, and with that
+    gate and both holders at the lift's 0.42/0.25 um the efficiency at N=4 and ff_hot was 74.47 %, against 79.96 %
+    as built; which of the changes cost it was not run apart."""
     pump = circuit.pump
     bypass = circuit.parts["bypass"]
     lift, holder = circuit.part("discharge", "lift"), circuit.part("discharge", "holder")
