@@ -24,7 +24,7 @@ HDL21_PACKAGES := hdl21==7.0.0 sky130-hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0
 HDL21_STAMP := $(HDL21_VENV)/.installed
 
 .PHONY: all help pdk-guard venv size netlist benches layout extract stage stage-schematic compare compare-pump record \
-	devices fit-rise benchmark test signoff characterise-pump clean
+	devices fit-rise benchmark test signoff characterise-pump states clean
 
 all: size netlists benches layout extract stage compare ## sizes, netlists, pump decks, stage layout and benches, and the model table
 
@@ -51,6 +51,16 @@ netlist: $(STAMP) ## render the stage netlist from the sizes JSON
 
 benches: $(STAMP) ## the SKY130 pump's sign-off decks from its sizes and netlist
 	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice -o benches/sky130
+
+# Settled benches whose runs give the stored states, and the folder of those runs
+STATE_BENCHES ?= n4 n1
+STATE_RUNS := build/states
+
+states: $(STAMP) | pdk-guard ## store the settled state of each sign-off corner from runs of n4 and n1, then rewrite the decks
+	signoff sim signoff/pump_sky130.toml $(STATE_BENCHES) --samples 0 -j $(JOBS) --out $(STATE_RUNS) \
+		|| echo "states: signoff sim exited with $$?; taylift states reads what the runs printed"
+	$(TAYLIFT) states sky130 $(STATE_RUNS) --benches $(shell echo $(STATE_BENCHES) | tr ' ' ',')
+	$(MAKE) --no-print-directory benches
 
 layout: $(GDS) ## draw the stage in Magic
 
@@ -105,7 +115,9 @@ signoff: | pdk-guard ## run signoff on every configuration
 
 # Load sweep decks, as folder name and load in A, one folder per bench pair that characterise/pump_sky130.toml names
 CHARACTERISE_LOADS := 100n:1e-7 300n:3e-7 1u:1e-6 3u:3e-6 10u:1e-5
-CHARACTERISE_JOBS ?= 3
+# Tolerances of the tolerance study, as folder name and reltol
+CHARACTERISE_TOLERANCES := 1m:1e-3 100u:1e-4
+CHARACTERISE_JOBS ?= 2
 
 characterise-pump: $(STAMP) | pdk-guard ## SKY130 pump at the corners outside sign-off, the crossings and the load sweep (hours)
 	for pair in $(CHARACTERISE_LOADS); do \
@@ -114,6 +126,14 @@ characterise-pump: $(STAMP) | pdk-guard ## SKY130 pump at the corners outside si
 	done
 	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice --only mode \
 		--mode-window 3e-4 --mode-runs down1_early,down3_early -o build/characterise/decks/mode_settled
+	for pair in $(CHARACTERISE_TOLERANCES); do \
+		$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice \
+			--reltol $${pair#*:} -o build/characterise/decks/tol_$${pair%%:*} || exit 1; \
+	done
+	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice --only n4 \
+		--reltol 1e-6 -o build/characterise/decks/tol_1u
+	$(TAYLIFT) benches design/sky130/charge_pump.json --netlist design/sky130/charge_pump.spice --only n4 \
+		--stale tt:ss_cold -o build/characterise/decks/stale
 	$(TAYLIFT) characterise-pump --run --jobs $(CHARACTERISE_JOBS); status=$$?; \
 	$(TAYLIFT) characterise-pump --table && exit $$status
 

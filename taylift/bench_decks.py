@@ -1,7 +1,8 @@
 """Sign-off decks of the whole pump."""
 
 import argparse
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from taylift.chain_bench import CYCLE_LIMIT, STARTUP_RELTOL, TIME_STEP, settle_values
@@ -14,12 +15,14 @@ from taylift.pump_model import Operating, design_from_sizes, predict
 from taylift.render import render
 from taylift.report import report
 from taylift.sizes import PumpSizes, read_pump_sizes
+from taylift.states import TEMP_TOLERANCE, VDD_TOLERANCE, StoredState, read_states
 from taylift.stress import netlist_cells, rated_devices
 
 SETTLED_TEMPLATE = "bench_settled.spice.j2"
 MODE_TEMPLATE = "bench_mode.spice.j2"
 STARTUP_TEMPLATE = "bench_startup.spice.j2"
 IDLE_TEMPLATE = "bench_idle.spice.j2"
+PHASES_TEMPLATE = "bench_phases.spice.j2"
 BENCHES = ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases")
 
 # The pump cell as the decks instantiate it
@@ -50,7 +53,6 @@ MODE_WINDOW = 10e-6
 MODE_HELD_WINDOW = 20e-6
 MODE_WINDOW_LIMIT = 500e-6
 MODE_BIG_FARADS = 200e-12
-MODE_RELTOL = 1e-3
 
 # vout and every tap count as discharged within this much of VDD, in V. The bypass enables must be low from this long
 # after dis rises, in s: the hold latch and the enable gates switch within about 1 ns at tt
@@ -74,13 +76,28 @@ RAIL_SHARE = 0.1
 # about 10 pA over the pump's junctions
 IDLE_GMIN = 1e-14
 
+# The idle bench's operating point runs at ngspice's default reltol
+IDLE_RELTOL = 1e-3
+
 # Largest imbalance of the supply currents that still counts as a converged operating point: 1 % of the supply
 # current and 0.1 nA
 BALANCE_SHARE = 0.01
 BALANCE_FLOOR_NA = 0.1
 
-# Precharge values come from the model at this corner of the device data
+# Precharge values come from the stored settled state of the deck's corner, or from the model at this corner of the
+# device data where none is stored
 MODEL_CORNER = "tt"
+
+# A settled deck prints its state this long after the clock's fall, when every plate has switched and clk is low as at
+# the start of a deck. The last plate crossed 9.4 ns after its clock edge at ss_cold.
+STATE_DELAY = 25e-9
+
+# Largest time step of the pump decks in s. ngspice's default is the print step of 10 ns, which at reltol 1e-3 makes
+# about 100 of the 166 time points of a cycle; between the clock edges the pump needs none of them.
+MAX_STEP = 100e-9
+
+# The supply charge counter of the efficiency: a copy of the vvdd current into this capacitance, in F
+COUNTER_FARADS = 1e-9
 
 # Supply and input sources whose currents the decks read, and the nodes that their checks read, saved beside the
 # device nodes whether or not a device of the netlist touches them
@@ -89,8 +106,26 @@ WATCHED = ("vdd", OUTPUT, *(f"{INSTANCE}.{node}" for node in ("out_1", "out_2", 
                                                               "cnt_0", "byp_1", "byp_2", "byp_3", "hold")))
 
 # The whole pump settles to the same output within 0.1 mV at reltol 1e-4 as at the chain benches' 1e-5 (the n3
-# deck at tt: 4.52114 against 4.52121 V, 23 cycles each), in about 60 % of the time
+# deck at tt: 4.52114 against 4.52121 V, 23 cycles each), in about 60 % of the time. Every transient of the pump
+# runs at 1e-4, the mode bench's too: at 1e-3 with the 100 ns step the largest MOS voltage of the mode and start-up
+# benches came out at 2.6 to 3.6 V against 1.6 to 1.9 V, the tt start-up stalled at 2.30 V, and the outputs after a
+# count change moved by up to 68 mV.
 PUMP_RELTOL = 1e-4
+MODE_RELTOL = PUMP_RELTOL
+
+# Tolerances that the tolerance study may set in place of each bench's own
+RELTOL_RANGE = (1e-6, 1e-3)
+
+# The phases bench. Its gap runs from one plate's fall through GAP_SHARE of VDD to the other plate's rise through it.
+# At reltol 5e-5 the gap at tt kept within 4 ps of a run at 1e-5, nominal and in five mismatch draws, where 1e-4
+# missed by up to 24 ps. The clock first rises PHASES_LEAD after the start, and the run stops PHASES_STOP_MARGIN
+# after its second rise. From the stored state a lead of 100 ns moved the gaps of the first fall by 2 ps or less
+# against a lead of half a period at every sign-off corner.
+PHASES_BENCH = "phases"
+GAP_SHARE = 0.1
+PHASES_RELTOL = 5e-5
+PHASES_LEAD = 100e-9
+PHASES_STOP_MARGIN = 20e-9
 
 
 @dataclass(frozen=True)
@@ -276,43 +311,100 @@ def precharge_nodes(count: int, taps: tuple[float, ...]) -> list[tuple[str, floa
     return nodes
 
 
-def precharge_values(nodes: list[tuple[str, float | None]], scale: str = "") -> list[tuple[str, str]]:
-    """Each node's .ic value as text: VDD as {vdd}, optionally times a parameter."""
-    values = []
-    for node, volts in nodes:
-        term = "vdd" if volts is None else f"{volts:.4f}"
-        if scale:
-            values.append((node, f"{{{scale} * {term}}}"))
-        else:
-            values.append((node, f"{{{term}}}" if volts is None else term))
-    return values
+@dataclass(frozen=True)
+class Precharged:
+    """A node that a deck sets with .ic, through a parameter whose default is the model's value or the count's rail.
+
+    Pump nodes are the stage nodes, which the start-up run sets to 0 V; the others hold the count and the hold latch.
+    """
+
+    node: str
+    default: str
+    pump: bool
+
+    @property
+    def parameter(self) -> str:
+        return "pre_" + re.sub(r"\W", "_", self.node.removeprefix(f"{INSTANCE}."))
 
 
-def latch_values(count: Count) -> list[tuple[str, str]]:
-    """.ic or .nodeset values that hold the count in the latch and leave the hold latch released."""
+def precharge_plan(count: Count, taps: tuple[float, ...]) -> list[Precharged]:
+    """The count latch, the hold latch and the bypass enables at their rails, then the pump nodes at the taps."""
     n1, n0 = count.bits
-    return [(f"{INSTANCE}.lat_1", "{vdd}" if n1 else "0"), (f"{INSTANCE}.lat_0", "{vdd}" if n0 else "0"),
-            (f"{INSTANCE}.hold", "0"), (f"{INSTANCE}.hold_b", "{vdd}")]
+    plan = [Precharged(f"{INSTANCE}.lat_1", "{vdd}" if n1 else "0", False),
+            Precharged(f"{INSTANCE}.lat_0", "{vdd}" if n0 else "0", False),
+            Precharged(f"{INSTANCE}.hold", "0", False), Precharged(f"{INSTANCE}.hold_b", "{vdd}", False)]
+    plan += [Precharged(f"{INSTANCE}.byp_{k}", "{vdd}" if k <= count.bypassed else "0", False)
+             for k in range(1, STAGES)]
+    plan += [Precharged(node, "{vdd}" if volts is None else f"{volts:.4f}", True)
+             for node, volts in precharge_nodes(count.stages, taps)]
+    return plan
+
+
+def precharge_lines(plan: list[Precharged], scale: str = "") -> list[str]:
+    """A .param with each node's default, then its .ic, the pump nodes optionally times a parameter."""
+    lines = [f".param {entry.parameter}={entry.default}" for entry in plan]
+    for entry in plan:
+        value = f"{scale} * {entry.parameter}" if scale and entry.pump else entry.parameter
+        lines.append(f".ic v({entry.node})={{{value}}}")
+    return lines
+
+
+def state_selection(plan: list[Precharged], count: Count, states: list[StoredState]) -> list[str]:
+    """Control lines that set the precharge parameters to the stored state whose temperature and supply match."""
+    lines = []
+    for state in states:
+        if count.stages not in state.counts:
+            continue
+        values = state.counts[count.stages].nodes
+        lines += [f"if abs(temperature - ({state.temp:g})) < {TEMP_TOLERANCE:g}",
+                  f"  if abs(supply - ({state.vdd:g})) < {VDD_TOLERANCE:g}"]
+        lines += [f"    alterparam {entry.parameter}={values[entry.node]:.6g}" for entry in plan
+                  if entry.node in values]
+        lines += ["    let stored = 1", f"    echo progress: precharge from the settled state stored for {state.corner}",
+                  "  end", "end"]
+    return lines
+
+
+def stale_nodes(plan: list[Precharged], count: Count, states: list[StoredState]) -> list[tuple[str, list[str]]]:
+    """Each stored state of the count with the precharged nodes it lacks, which keep the model's values."""
+    stale = []
+    for state in states:
+        if count.stages in state.counts:
+            missing = [entry.node for entry in plan if entry.node not in state.counts[count.stages].nodes]
+            if missing:
+                stale.append((state.corner, missing))
+    return stale
+
+
+def precharge_values(count: Count, taps: tuple[float, ...], states: list[StoredState], scale: str = ""
+                     ) -> dict[str, object]:
+    """The template values of the precharge: its .param and .ic lines, and the control lines that pick a state."""
+    plan = precharge_plan(count, taps)
+    for corner, missing in stale_nodes(plan, count, states):
+        report(f"benches: the state of {corner} at N={count.stages} lacks {', '.join(missing)}, which keep the "
+               "model's values")
+    return dict(precharge=precharge_lines(plan, scale), selection=state_selection(plan, count, states),
+                state_nodes=[entry.node for entry in plan])
 
 
 # Decks
-def header(bench: str, description: str, sizes: PumpSizes, netlists: list[Path]) -> str:
-    sources = [shown_path(path) for path in (sizes.path, *netlists)]
+def header(bench: str, description: str, sizes: PumpSizes, netlists: list[Path],
+           states: list[StoredState] | None = None) -> str:
+    sources = [shown_path(path) for path in (sizes.path, *(state.path for state in states or []), *netlists)]
     return (f"* {bench}: {description}; generated from {', '.join(sources[:-1])} and {sources[-1]} by taylift "
             f"benches, do not edit")
 
 
-def _common(sizes: PumpSizes, saved: list[str], count: Count, suffix: str = "", load_amps: float = LOAD_AMPS
-            ) -> dict[str, object]:
+def _common(sizes: PumpSizes, saved: list[str] | None, count: Count, suffix: str = "", load_amps: float = LOAD_AMPS,
+            clock_delay: float | None = None) -> dict[str, object]:
     period = 1 / sizes.clock.frequency_hz
     n1, n0 = count.bits
     return dict(
         count=count,
         n1="{vdd}" if n1 else "0",
         n0="{vdd}" if n0 else "0",
-        latch=latch_values(count),
         edge=CLOCK_EDGE,
-        clock_delay=period / 2,
+        clock_delay=period / 2 if clock_delay is None else clock_delay,
         clock_width=period / 2 - CLOCK_EDGE,
         load_amps=load_amps,
         load_farads=LOAD_FARADS,
@@ -325,38 +417,48 @@ def _common(sizes: PumpSizes, saved: list[str], count: Count, suffix: str = "", 
 
 
 def render_settled(sizes: PumpSizes, netlists: list[Path], saved: list[str], count: Count, taps: tuple[float, ...],
-                   load_amps: float = LOAD_AMPS) -> str:
+                   load_amps: float = LOAD_AMPS, states: list[StoredState] | None = None,
+                   reltol: float = PUMP_RELTOL) -> str:
+    states = states or []
     period = 1 / sizes.clock.frequency_hz
     title = header(f"n{count.stages}", f"N={count.stages} into {load_amps * 1e6:g} uA and 100 pF, precharged and run "
-                   "until settled", sizes, netlists)
+                   "until settled", sizes, netlists, states)
+
+    # Save every node whose state the deck prints, besides the nodes of the overstress check
+    precharge = precharge_values(count, taps, states)
+    saved = [*saved, *(node for node in precharge["state_nodes"] if node not in saved)]
     return render(
         SETTLED_TEMPLATE,
         title=title,
-        precharge=precharge_values(precharge_nodes(count.stages, taps)),
         efficiency=count.stages == STAGES,
         efficiency_window=EFFICIENCY_WINDOW,
-        reltol=PUMP_RELTOL,
+        counter_farads=COUNTER_FARADS,
+        reltol=reltol,
+        **precharge,
         **_common(sizes, saved, count, load_amps=load_amps),
-        **settle_values(OUTPUT, (), period, CYCLE_LIMIT, DRIFT_LIMIT),
+        **settle_values(OUTPUT, (), period, CYCLE_LIMIT, DRIFT_LIMIT, margin=STATE_DELAY, max_step=MAX_STEP),
     )
 
 
-def render_startup(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...]) -> str:
+def render_startup(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...],
+                   states: list[StoredState] | None = None, reltol: float = PUMP_RELTOL,
+                   startup_reltol: float = STARTUP_RELTOL) -> str:
+    states = states or []
     period = 1 / sizes.clock.frequency_hz
     count = Count(STAGES)
     title = header("startup", f"N={STAGES} into 1 uA and 100 pF from every pump node at 0 V, to 90 % of the settled "
-                   "output", sizes, netlists)
+                   "output", sizes, netlists, states)
     return render(
         STARTUP_TEMPLATE,
         title=title,
-        precharge=precharge_values(precharge_nodes(STAGES, taps), "precharge"),
-        reltol=PUMP_RELTOL,
-        startup_reltol=STARTUP_RELTOL,
+        reltol=reltol,
+        startup_reltol=startup_reltol,
         rise_share=RISE_SHARE,
         startup_limit=STARTUP_CYCLE_LIMIT,
         startup_stop=STARTUP_CYCLE_LIMIT * period + period / 2,
+        **precharge_values(count, taps, states, "precharge"),
         **_common(sizes, saved, count, " in $run_plot"),
-        **settle_values(OUTPUT, (), period, CYCLE_LIMIT, DRIFT_LIMIT),
+        **settle_values(OUTPUT, (), period, CYCLE_LIMIT, DRIFT_LIMIT, max_step=MAX_STEP),
     )
 
 
@@ -372,7 +474,7 @@ def idle_points() -> list[dict[str, object]]:
     return points
 
 
-def render_idle(sizes: PumpSizes, netlists: list[Path], saved: list[str]) -> str:
+def render_idle(sizes: PumpSizes, netlists: list[Path], saved: list[str], reltol: float = IDLE_RELTOL) -> str:
     title = header("idle", f"supply current with clk low, dis low and no load, N={STAGES} and N=1", sizes, netlists)
     pump = [(f"{INSTANCE}.out_{k}", "{vdd}") for k in range(1, STAGES)] + [(OUTPUT, "{vdd}")]
     for k in range(1, STAGES + 1):
@@ -382,56 +484,153 @@ def render_idle(sizes: PumpSizes, netlists: list[Path], saved: list[str]) -> str
         pump += [(f"{INSTANCE}.h_{k}", "{vdd}"), (f"{INSTANCE}.c_{k}", "{vdd}")]
     latch = [(f"{INSTANCE}.lat_1", "{count_n1 * vdd}"), (f"{INSTANCE}.lat_0", "{count_n0 * vdd}"),
              (f"{INSTANCE}.hold", "0"), (f"{INSTANCE}.hold_b", "{vdd}")]
-    return render(IDLE_TEMPLATE, title=title, gmin=IDLE_GMIN, balance_share=BALANCE_SHARE,
+    return render(IDLE_TEMPLATE, title=title, gmin=IDLE_GMIN, reltol=reltol, balance_share=BALANCE_SHARE,
                   balance_floor_na=BALANCE_FLOOR_NA, points=idle_points(), latch=latch, pump=pump,
                   rail_share=RAIL_SHARE, suffix="", saved=saved, sources=SOURCES)
 
 
 def render_mode(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...],
-                window: float = MODE_WINDOW, runs: list[ModeRun] | None = None) -> str:
+                window: float = MODE_WINDOW, runs: list[ModeRun] | None = None,
+                states: list[StoredState] | None = None, reltol: float = MODE_RELTOL) -> str:
     """The mode bench with the runs of mode_runs(window), or with the runs given."""
-    period = 1 / sizes.clock.frequency_hz
+    states = states or []
     count = Count(STAGES)
     title = header("mode", "count changes through dis from a charged N=4 into 1 uA and 100 pF or 200 pF, with n set "
                    "before dis rises and late in the pulse, a 1 us pulse, and the overstress check on every device",
-                   sizes, netlists)
+                   sizes, netlists, states)
     return render(
         MODE_TEMPLATE,
         title=title,
         runs=mode_runs(window) if runs is None else runs,
-        precharge=precharge_values(precharge_nodes(STAGES, taps)),
         taps=[f"{INSTANCE}.out_{k}" for k in range(1, STAGES)],
         bypass=[f"{INSTANCE}.byp_{k}" for k in range(1, STAGES)],
         discharged_margin=DISCHARGED_MARGIN,
         hold_delay=HOLD_DELAY,
-        reltol=MODE_RELTOL,
+        reltol=reltol,
         output=OUTPUT,
-        period=period,
+        period=1 / sizes.clock.frequency_hz,
+        max_step=MAX_STEP,
+        **precharge_values(count, taps, states),
         **_common(sizes, saved, count),
     )
 
 
+# Phases
+@dataclass(frozen=True)
+class GapEdge:
+    """One clock edge at which one plate falls and the other rises, with the window of its crossings in s."""
+
+    name: str
+    falling: str
+    rising: str
+    start: float
+    stop: float
+
+
+def plate(phase: str, stage: int) -> str:
+    return f"{INSTANCE}.p{phase}_{stage}"
+
+
+def gap_edges(period: float, clock_delay: float, stop: float) -> tuple[GapEdge, GapEdge]:
+    """The clock's first fall, where a falls and b rises, and its second rise, where b falls and a rises.
+
+    The first rise is left out, because the logic starts it from the operating point: even from the stored settled
+    state its b-a gap at stage 4 came out 9 ps (tt) to 51 ps (ss_cold) wider than at the second rise. Each window
+    spans half a period around its clock edge, cut at the stop time.
+    """
+    fall = clock_delay + period / 2
+    rise = clock_delay + period
+    return (GapEdge("ab", "a", "b", fall - period / 4, fall + period / 4),
+            GapEdge("ba", "b", "a", rise - period / 4, min(stop, rise + period / 4)))
+
+
+def check_plates(netlists: list[Path]) -> None:
+    """Fail unless the pump cell has an instance on both plates of each stage, and a driver besides it on each plate."""
+    cells = netlist_cells(netlists)
+    if TOP_CELL not in cells:
+        origins = sorted({origin for _, origin in cells.values()})
+        raise TayliftError(f"{', '.join(origins)}: no subcircuit {TOP_CELL}")
+    top, origin = cells[TOP_CELL]
+    nets = [{net.lower() for net in instance.nets} for instance in top.instances.values()]
+    for k in range(1, STAGES + 1):
+        plates = (f"pa_{k}", f"pb_{k}")
+        if not any(set(plates) <= instance for instance in nets):
+            raise TayliftError(f"{origin}: {TOP_CELL} has no stage on plates {plates[0]} and {plates[1]}")
+        for name in plates:
+            if sum(name in instance for instance in nets) < 2:
+                raise TayliftError(f"{origin}: plate {name} of {TOP_CELL} reaches its stage alone, with no driver")
+
+
+def render_phases(sizes: PumpSizes, netlists: list[Path], taps: tuple[float, ...], saved: list[str] | None = None,
+                  states: list[StoredState] | None = None, reltol: float = PHASES_RELTOL,
+                  max_step: float = MAX_STEP, stop_margin: float = PHASES_STOP_MARGIN) -> str:
+    """The phases deck: the pump at N=4 from its settled state, run through the clock's first fall and second rise.
+
+    With saved nodes the deck saves only those and writes them for the overstress check; without, ngspice keeps
+    every node and the raw file holds them all.
+    """
+    states = states or []
+    if sizes.stages != STAGES:
+        raise TayliftError(f"{sizes.path}: the phases deck is written for {STAGES} stages, not {sizes.stages}")
+    check_plates(netlists)
+    period = 1 / sizes.clock.frequency_hz
+    stop = PHASES_LEAD + period + stop_margin
+    count = Count(STAGES)
+    title = header(PHASES_BENCH, f"least gap between the plates of each stage at N={STAGES} into 1 uA and 100 pF, "
+                   "precharged", sizes, netlists, states)
+    return render(
+        PHASES_TEMPLATE,
+        title=title,
+        reltol=reltol,
+        stop=stop,
+        share=GAP_SHARE,
+        edges=gap_edges(period, PHASES_LEAD, stop),
+        stages=range(1, STAGES + 1),
+        plate=plate,
+        period=period,
+        max_step=max_step,
+        **precharge_values(count, taps, states),
+        **_common(sizes, saved, count, clock_delay=PHASES_LEAD),
+    )
+
+
 def render_decks(sizes: PumpSizes, devices: KitData, netlists: list[Path], saved: list[str],
-                 load_amps: float = LOAD_AMPS, window: float = MODE_WINDOW, runs: list[ModeRun] | None = None
-                 ) -> dict[str, str]:
-    """Every deck by bench name. A load or mode window other than the sign-off one is for characterisation."""
+                 load_amps: float = LOAD_AMPS, window: float = MODE_WINDOW, runs: list[ModeRun] | None = None,
+                 states: list[StoredState] | None = None, reltol: float | None = None) -> dict[str, str]:
+    """Every deck by bench name. A load or mode window other than the sign-off one is for characterisation, and so
+    is one reltol for every bench in place of each bench's own."""
     if sizes.stages != STAGES:
         raise TayliftError(f"{sizes.path}: the benches are written for {STAGES} stages, not {sizes.stages}")
     if not LOAD_RANGE[0] <= load_amps <= LOAD_RANGE[1]:
         raise TayliftError(f"load {load_amps:g} A is outside {LOAD_RANGE[0]:g} to {LOAD_RANGE[1]:g} A, the range that "
                            "the benches are written for")
+    if reltol is not None and not RELTOL_RANGE[0] <= reltol <= RELTOL_RANGE[1]:
+        raise TayliftError(f"reltol {reltol:g} is outside {RELTOL_RANGE[0]:g} to {RELTOL_RANGE[1]:g}")
+    states = [] if load_amps != LOAD_AMPS else states or []
+    tolerances = {} if reltol is None else dict(reltol=reltol)
     decks = {}
     for stages in (4, 3, 2, 1):
         decks[f"n{stages}"] = render_settled(sizes, netlists, saved, Count(stages),
-                                             settled_taps(sizes, devices, stages, load_amps), load_amps)
-    decks["startup"] = render_startup(sizes, netlists, saved, settled_taps(sizes, devices, STAGES))
-    decks["idle"] = render_idle(sizes, netlists, saved)
-    decks["mode"] = render_mode(sizes, netlists, saved, settled_taps(sizes, devices, STAGES), window, runs)
-
-    # The phases deck has a module of its own, which imports this one
-    from taylift.phases_deck import render_phases
-    decks["phases"] = render_phases(sizes, netlists, settled_taps(sizes, devices, STAGES), saved)
+                                             settled_taps(sizes, devices, stages, load_amps), load_amps, states,
+                                             **tolerances)
+    taps = settled_taps(sizes, devices, STAGES)
+    decks["startup"] = render_startup(sizes, netlists, saved, taps, states,
+                                      **(tolerances | ({} if reltol is None else dict(startup_reltol=reltol))))
+    decks["idle"] = render_idle(sizes, netlists, saved, **tolerances)
+    decks["mode"] = render_mode(sizes, netlists, saved, taps, window, runs, states, **tolerances)
+    decks["phases"] = render_phases(sizes, netlists, taps, saved, states, **tolerances)
     return decks
+
+
+def stale_states(states: list[StoredState], pair: str) -> list[StoredState]:
+    """The states with one corner's values in place of another's, as in "tt:ss_cold", to check a stale state."""
+    source, _, target = pair.partition(":")
+    found = {state.corner: state for state in states}
+    for name in (source, target):
+        if name not in found:
+            raise TayliftError(f"--stale {pair}: no stored state of {name or '(none)'} (has {', '.join(found)})")
+    stale = replace(found[target], counts=found[source].counts, path=found[source].path)
+    return [stale if state.corner == target else state for state in states]
 
 
 def benches_command(arguments: argparse.Namespace) -> int:
@@ -459,7 +658,12 @@ def benches_command(arguments: argparse.Namespace) -> int:
         if unknown:
             raise TayliftError(f"no mode run {unknown[0]}; the runs are {', '.join(known)}")
         runs = [known[name] for name in names]
-    decks = render_decks(sizes, devices, arguments.netlist, saved, load, window, runs)
+    states = read_states(sizes.kit, arguments.design) if arguments.states else []
+    if arguments.stale is not None:
+        states = stale_states(states, arguments.stale)
+    for state in states:
+        report(f"benches: stored state of {state.corner} ({state.temp:g} C, {state.vdd:g} V) from {state.path}")
+    decks = render_decks(sizes, devices, arguments.netlist, saved, load, window, runs, states, arguments.reltol)
     for bench in chosen:
         written = write_text(Path(output) / f"{bench}.sp", decks[bench])
         report(f"benches: wrote {written}")
@@ -481,4 +685,12 @@ def register(commands: argparse._SubParsersAction) -> None:
                          "characterisation")
     benches.add_argument("--mode-window", type=float, help=f"time in s that the mode bench runs after each change "
                          f"(default {MODE_WINDOW:g}); a longer one lets the output settle, for characterisation")
+    benches.add_argument("--no-states", dest="states", action="store_false",
+                         help="precharge from the model's values alone, with no stored state")
+    benches.add_argument("--design", type=Path, default=Path("design"),
+                         help="folder of the KIT design folders, whose states/ the decks take (default design)")
+    benches.add_argument("--stale", metavar="FROM:TO", help="give corner TO the stored state of corner FROM, to check "
+                         "that a stale state costs only cycles")
+    benches.add_argument("--reltol", type=float, help="one reltol for every bench in place of each bench's own, for "
+                         "the tolerance study")
     benches.set_defaults(handler=benches_command)

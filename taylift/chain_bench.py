@@ -111,11 +111,14 @@ def precharge_nodes(stages: int, taps: tuple[float, ...], vdd: float) -> list[tu
     return nodes
 
 
-def settle_values(output: str, vectors: tuple[str, ...], period: float, limit: int, drift_limit: float
-                  ) -> dict[str, object]:
-    """The values of the settling rule's control section, shared by the chain and the stage bench."""
+def settle_values(output: str, vectors: tuple[str, ...], period: float, limit: int, drift_limit: float,
+                  margin: float = STOP_MARGIN, max_step: float | None = None) -> dict[str, object]:
+    """The values of the settling rule's control section, shared by the chain, the stage and the pump benches.
+
+    Each check stops the run margin past a whole cycle; max_step, where given, caps ngspice's time step.
+    """
     return dict(output=output, vectors=vectors, period=period, window=WINDOW, limit=limit, drift_limit=drift_limit,
-                margin=STOP_MARGIN, stop=limit * period + 10 * STOP_MARGIN)
+                margin=margin, stop=limit * period + 10 * margin, max_step=max_step)
 
 
 def _common(setup: ChainSetup, stages: int, precharge: list[tuple[str, float]]) -> dict[str, object]:

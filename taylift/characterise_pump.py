@@ -12,7 +12,6 @@ import threading
 import time
 import tomllib
 from collections.abc import Callable
-from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
@@ -24,9 +23,11 @@ from taylift.errors import TayliftError
 from taylift.jsonfile import read_object
 from taylift.kits import SignoffCorner
 from taylift.ngspice import ERROR
+from taylift.pool import JobPool
 from taylift.pump_model import Operating, RiseFit, design_from_sizes, predict, read_rise_fit
 from taylift.pump_prediction import BuiltParts, PumpFigures, bypass_ohms, logic_figures, read_built_parts
 from taylift.report import report
+from taylift.run_log import read_log_figures
 from taylift.sizes import PumpSizes, read_pump_sizes
 from taylift.spec import Specification, read_spec
 
@@ -39,7 +40,6 @@ WORK_ROOT = Path("build/characterise/signoff")
 TABLE = Path("doc/charge_pump_characterisation.rst")
 RECORD = "run.json"
 KEPT = ("run.log", "post.log", "run.sp", "cells.spice")
-LOGS = ("run.log", "post.log")
 NETLIST = "cells.spice"
 
 # Benches of the sign-off configuration that run the whole pump, longest first
@@ -53,7 +53,18 @@ LOAD_CORNER = "tt"
 LOADS = (("100n", 0.1e-6), ("300n", 0.3e-6), ("1u", 1e-6), ("3u", 3e-6), ("10u", 10e-6))
 LOAD_BENCHES = ("n4", "n1")
 GROUPS = {"corners": "Corners outside sign-off", "crossings": "Crossings", "load": "Load sweep at tt",
-          "settled": "Mode changes to a settled output at tt", "stages": "Three and two stages at the sign-off corners"}
+          "settled": "Mode changes to a settled output at tt", "stages": "Three and two stages at the sign-off corners",
+          "tolerance": "Tolerance study", "reference": "Efficiency reading against a tight tolerance",
+          "stale": "A stale stored state"}
+
+# Tolerance study: every sign-off pump bench at the sign-off corners at reltol 1e-3 and 1e-4, as benches
+# BENCH_tol_1m and BENCH_tol_100u, the n4 bench at 1e-6 at tt as the efficiency reading's reference, and n4 at
+# ss_cold from the state stored for tt beside the sign-off n4
+TOLERANCE_BENCHES = ("startup", "mode", "n4", "n1", "phases", "idle")
+TOLERANCES = (("1m", 1e-3), ("100u", 1e-4))
+REFERENCE_TOLERANCE = "1u"
+STALE_BENCH = "n4_stale"
+STALE_CORNER = "ss_cold"
 
 # The settled benches that CI leaves out for time, run here at the sign-off corners too
 UNSIGNED_BENCHES = ("n3", "n2")
@@ -73,14 +84,16 @@ IDLE_TEMP_C = 27.0
 # runs after each deck prints vmax_v and vmax_mim_v into post.log.
 STRESS = (("vmax_v", "V"), ("vmax_mim_v", "V"))
 SETTLED = (("vout", "V"), ("ripple_mv", "mV"), ("drift_uv", "uV"), ("cycles", ""), *STRESS)
+MODE_OUTPUTS = tuple((f"{run.name}_c{index}_vout", "V") for run in mode_runs() for index, _ in
+                     enumerate(run.changes, start=1))
 FIGURES = {
-    "n4": SETTLED[:1] + (("efficiency", "%"),) + SETTLED[1:],
+    "n4": SETTLED[:1] + (("efficiency", "%"), ("efficiency_integral", "%")) + SETTLED[1:],
     "n3": SETTLED,
     "n2": SETTLED,
     "n1": SETTLED,
     "startup": (("rise_us", "us"), *STRESS),
     "idle": (("ivdd_n4_na", "nA"), ("ivdd_n1_na", "nA")),
-    "mode": (("errors", ""), ("discharge_us", "us"), *STRESS),
+    "mode": (("errors", ""), ("discharge_us", "us"), ("discharge_200p_us", "us"), *MODE_OUTPUTS, *STRESS),
     "phases": (("gap_ns", "ns"), ("gap_ab_ns", "ns"), ("gap_ba_ns", "ns"), *STRESS),
     SETTLED_BENCH: (("errors", ""), *((f"{run.name}_c{index}_{figure}", unit)
                                      for run in mode_runs(SETTLED_WINDOW) if run.name in SETTLED_RUNS
@@ -91,13 +104,18 @@ FIGURES = {
 # Figures of the load table past output and efficiency
 LOAD_EXTRAS = (("ripple_mv", "mV"), ("drift_uv", "uV"), ("vmax_v", "V"), ("vmax_mim_v", "V"))
 
+# Largest difference between reltol 1e-3 and 1e-4 at which a bench may run at 1e-3, in the unit of the figure or as
+# a share of the 1e-4 value. A figure without an entry is shown without a judgement.
+ABSOLUTE, RELATIVE = "absolute", "relative"
+TOLERANCE_LIMITS = {"vout": (ABSOLUTE, 1e-3), "ripple_mv": (RELATIVE, 0.02), "rise_us": (RELATIVE, 0.02),
+                    "efficiency": (ABSOLUTE, 0.5), "vmax_v": (ABSOLUTE, 0.01), "gap_ns": (ABSOLUTE, 0.02),
+                    "gap_ab_ns": (ABSOLUTE, 0.02), "gap_ba_ns": (ABSOLUTE, 0.02), "errors": (ABSOLUTE, 0.0),
+                    "discharge_us": (RELATIVE, 0.02), "discharge_200p_us": (RELATIVE, 0.02),
+                    **{name: (ABSOLUTE, 1e-3) for name, _ in MODE_OUTPUTS}}
+
 # Page width and decimals of each unit
 PAGE_WIDTH = 78
 DIGITS = {"V": 4, "mV": 3, "uV": 1, "": 0, "%": 2, "us": 1, "ns": 3}
-
-# A printed figure is "name = number", as echo and print write it, or with the words that meas adds after it
-PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*(.*?)\s*$")
-MEASURE_WORDS = re.compile(r"[a-z]+=")
 
 # signoff's summary of a run that printed figures, or that printed none without failing
 SUMMARY_VALUES = re.compile(r"[A-Za-z_]\w*=[^,]*(, [A-Za-z_]\w*=[^,]*)*( and \d+ more)?")
@@ -125,7 +143,7 @@ class Case:
 
     @property
     def base_bench(self) -> str:
-        return self.bench.split("_load_", 1)[0]
+        return re.split(r"_load_|_tol_|_stale$", self.bench, maxsplit=1)[0]
 
 
 def read_toml(path: Path) -> dict[str, Any]:
@@ -148,6 +166,10 @@ def config_benches(path: Path) -> list[str]:
 
 def load_bench(stages: str, load: str) -> str:
     return f"{stages}_load_{load}"
+
+
+def tolerance_bench(bench: str, tolerance: str) -> str:
+    return f"{bench}_tol_{tolerance}"
 
 
 def planned_cases(benches: list[str], corners: dict[str, SignoffCorner]) -> list[Case]:
@@ -177,6 +199,15 @@ def planned_cases(benches: list[str], corners: dict[str, SignoffCorner]) -> list
     for bench in UNSIGNED_BENCHES:
         if bench in pump:
             cases += [Case("stages", bench, corner) for corner in SIGNOFF_CORNERS]
+
+    # Add the tolerance study, its reference and the stale state
+    for bench in TOLERANCE_BENCHES:
+        for corner in SIGNOFF_CORNERS:
+            for tolerance, _ in TOLERANCES:
+                temp = IDLE_TEMP_C if bench == "idle" else None
+                cases.append(Case("tolerance", tolerance_bench(bench, tolerance), corner, temp))
+    cases.append(Case("reference", tolerance_bench("n4", REFERENCE_TOLERANCE), LOAD_CORNER))
+    cases += [Case("stale", STALE_BENCH, STALE_CORNER), Case("stale", "n4", STALE_CORNER)]
     return cases
 
 
@@ -338,8 +369,6 @@ def failed_record(case: Case, root: Path, reason: str) -> dict[str, Any]:
 
 def run_cases(cases: list[Case], config: Path, root: Path, work_root: Path, jobs: int) -> list[dict[str, Any]]:
     """Every case, jobs at a time, each in its own signoff folder."""
-    if jobs < 1:
-        raise TayliftError(f"--jobs {jobs}: need 1 or more")
     lock = threading.Lock()
 
     def teller(case: Case) -> Callable[[str], None]:
@@ -348,63 +377,26 @@ def run_cases(cases: list[Case], config: Path, root: Path, work_root: Path, jobs
                 report(f"{case.folder}: {text}")
         return say
 
+    # Keep a record of a case whose run raised too, with the error as its reason
     records = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending: dict[Future, Case] = {pool.submit(run_case, case, config, root, work_root, teller(case)): case
-                                       for case in cases}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                case = pending.pop(future)
-                try:
-                    record = future.result()
-                except (TayliftError, OSError) as error:
-                    record = failed_record(case, root, str(error))
-                records.append(record)
-                state = record["status"] if record["status"] == "done" else f"failed: {record['reason']}"
-                teller(case)(f"{state} in {record['seconds'] / 60:.1f} min")
+    with JobPool[Case](jobs, caught=(TayliftError, OSError)) as pool:
+        for case in cases:
+            pool.add(case, run_case, case, config, root, work_root, teller(case))
+        for case, record, error in pool.finished():
+            if error is not None:
+                record = failed_record(case, root, str(error))
+            records.append(record)
+            state = record["status"] if record["status"] == "done" else f"failed: {record['reason']}"
+            teller(case)(f"{state} in {record['seconds'] / 60:.1f} min")
     return records
 
 
 # Run logs
-def read_figures(path: Path) -> dict[str, list[tuple[int, float]]]:
-    """Every "name = number" line of a run log, by name in lower case, with its line number."""
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise TayliftError(f"{path}: cannot read ({error.strerror})") from None
-    figures: dict[str, list[tuple[int, float]]] = {}
-    for number, line in enumerate(lines, start=1):
-        match = PRINTED.fullmatch(line)
-        if not match:
-            continue
-        name, word, rest = match[1].lower(), match[2], match[3]
-        try:
-            value = float(word)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or (rest and not MEASURE_WORDS.match(rest)):
-            raise TayliftError(f"{path}:{number}: {name} = '{f'{word} {rest}'.strip()}' is not one finite number")
-        figures.setdefault(name, []).append((number, value))
-    return figures
-
-
-def figure_value(figures: dict[str, list[tuple[str, float]]], name: str, path: Path) -> float | None:
-    """A figure printed once, or None where it is not printed; each place is a log's name and line number."""
-    found = figures.get(name, [])
-    if len(found) > 1:
-        raise TayliftError(f"{path}: {name} is printed {len(found)} times ({', '.join(place for place, _ in found)}), "
-                           f"not once")
-    return found[0][1] if found else None
-
-
-def unprinted_reason(path: Path, name: str) -> str:
+def unprinted_note(said: str) -> str:
     """What the deck said instead of the figure, or "not printed"."""
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = re.match(rf"\s*({re.escape(name)}|figures) not printed:\s*(.*)", line)
-        if match:
-            return f"not printed: {match[2].strip()}"
-    return "not printed"
+    if not said:
+        return "not printed"
+    return f"not printed: {said.split('not printed:', 1)[1].strip()}"
 
 
 def ngspice_error(path: Path) -> str | None:
@@ -468,19 +460,9 @@ def read_outcome(case: Case, root: Path) -> Outcome:
         return Outcome(case, {}, {}, error, commit, minutes, digest)
 
     # Read the deck's figures and the overstress check's, each printed once over both logs
-    logs = [folder / name for name in LOGS if (folder / name).is_file()]
-    figures: dict[str, list[tuple[str, float]]] = {}
-    for path in logs:
-        for name, found in read_figures(path).items():
-            figures.setdefault(name, []).extend((f"{path.name}:{number}", value) for number, value in found)
-    values, notes = {}, {}
-    for name, _ in FIGURES.get(case.base_bench, ()):
-        value = figure_value(figures, name, folder)
-        if value is None:
-            notes[name] = unprinted_reason(log, name)
-        else:
-            values[name] = value
-    return Outcome(case, values, notes, None, commit, minutes, digest)
+    figures = read_log_figures(log, tuple(name for name, _ in FIGURES.get(case.base_bench, ())))
+    notes = {name: unprinted_note(said) for name, said in figures.unprinted.items()}
+    return Outcome(case, figures.values, notes, None, commit, minutes, digest)
 
 
 # Limits
@@ -625,6 +607,109 @@ def load_rows(outcomes: list[Outcome], models: dict[str, PumpFigures], spec: Spe
     return rows, misses, marked
 
 
+@dataclass(frozen=True)
+class Difference:
+    """One figure of one bench and corner at reltol 1e-3 against 1e-4, with the limit of the tolerance study."""
+
+    bench: str
+    corner: str
+    figure: str
+    unit: str
+    loose: float | None
+    tight: float | None
+
+    @property
+    def difference(self) -> float | None:
+        return None if self.loose is None or self.tight is None else self.loose - self.tight
+
+    @property
+    def within(self) -> bool | None:
+        """Whether the difference keeps the limit, None where the figure has no limit, False where one run lacks it."""
+        if self.figure not in TOLERANCE_LIMITS:
+            return None
+        if self.difference is None:
+            return False
+        kind, limit = TOLERANCE_LIMITS[self.figure]
+        if kind == RELATIVE:
+            return self.tight != 0 and abs(self.difference) <= limit * abs(self.tight)
+        return abs(self.difference) <= limit
+
+
+def limit_text(figure: str, unit: str) -> str:
+    if figure not in TOLERANCE_LIMITS:
+        return "none"
+    kind, limit = TOLERANCE_LIMITS[figure]
+    return f"{100 * limit:g} %" if kind == RELATIVE else f"{limit:g} {unit}".strip()
+
+
+def tolerance_differences(outcomes: list[Outcome]) -> list[Difference]:
+    """Each figure of each bench and corner of the tolerance study, 1e-3 beside 1e-4."""
+    found = {(outcome.case.base_bench, outcome.case.corner, outcome.case.bench.rsplit("_tol_", 1)[1]): outcome
+             for outcome in outcomes}
+    differences = []
+    for bench in TOLERANCE_BENCHES:
+        for corner in SIGNOFF_CORNERS:
+            pair = [found.get((bench, corner, tolerance)) for tolerance, _ in TOLERANCES]
+            for name, unit in FIGURES[bench]:
+                loose, tight = (outcome.values.get(name) if outcome else None for outcome in pair)
+                differences.append(Difference(bench, corner, name, unit, loose, tight))
+    return differences
+
+
+def tolerance_verdicts(differences: list[Difference]) -> dict[str, tuple[bool, str]]:
+    """Whether each bench may run at 1e-3, with the figure that forbids it or the closest call."""
+    verdicts = {}
+    for bench in TOLERANCE_BENCHES:
+        judged = [item for item in differences if item.bench == bench and item.within is not None]
+        failing = [item for item in judged if not item.within]
+        if not judged:
+            verdicts[bench] = (False, "no figure with a limit")
+        elif failing:
+            first = failing[0]
+            change = "missing" if first.difference is None else f"{first.difference:+.4g} {first.unit}".strip()
+            verdicts[bench] = (False, f"{first.figure} at {first.corner} moves {change} (limit "
+                                      f"{limit_text(first.figure, first.unit)}), {len(failing)} figures past")
+        else:
+            verdicts[bench] = (True, f"{len(judged)} figures within their limits")
+    return verdicts
+
+
+def tolerance_rows(differences: list[Difference]) -> list[list[str]]:
+    rows = []
+    for item in differences:
+        cells = [shown(value, item.unit) if value is not None else "not printed" for value in (item.loose, item.tight)]
+        change = "" if item.difference is None else f"{item.difference:+.4g}"
+        verdict = {None: "", True: "within", False: "past"}[item.within]
+        rows.append([f"``{item.bench}``", item.corner, f"``{item.figure}``", item.unit, *cells, change,
+                     limit_text(item.figure, item.unit), verdict])
+    return rows
+
+
+def reference_rows(runs: dict[str, Outcome]) -> tuple[list[list[str]], str]:
+    """The two efficiency readings at each reltol against the counted reading at the reference, and which reading is
+    closer at the tolerances that the benches use."""
+    base = runs.get(REFERENCE_TOLERANCE)
+    truth = base.values.get("efficiency") if base else None
+    rows, misses = [], {}
+    for tolerance, value in (*TOLERANCES, (REFERENCE_TOLERANCE, 1e-6)):
+        outcome = runs.get(tolerance)
+        cells = [f"{value:g}", f"``{outcome.case.folder}``" if outcome else "no run"]
+        for name in ("efficiency", "efficiency_integral"):
+            figure = outcome.values.get(name) if outcome else None
+            miss = None if figure is None or truth is None else figure - truth
+            if tolerance != REFERENCE_TOLERANCE and miss is not None:
+                misses.setdefault(name, []).append(abs(miss))
+            cells += ["not printed" if figure is None else f"{figure:.3f}", "" if miss is None else f"{miss:+.3f}"]
+        rows.append(cells)
+    if truth is None or len(misses.get("efficiency", [])) != len(TOLERANCES) or \
+            len(misses.get("efficiency_integral", [])) != len(TOLERANCES):
+        return rows, "The comparison is incomplete: a run or a reading is missing."
+    counted, integral = max(misses["efficiency"]), max(misses["efficiency_integral"])
+    better = "counted" if counted < integral else "integral"
+    return rows, (f"At reltol 1e-3 and 1e-4 the counted reading misses the reference by at most {counted:.3f} points "
+                  f"and the integral by at most {integral:.3f} points, so the {better} reading is the closer.")
+
+
 def netlist_note(outcomes: list[Outcome]) -> str:
     """A sentence that names the netlists where the runs were made on more than one."""
     digests = sorted({outcome.netlist for outcome in outcomes if outcome.netlist})
@@ -693,6 +778,51 @@ def document(cases: list[Case], root: Path, spec: Specification, models: dict[st
     summary.append(f"{GROUPS['load']}: {len(rows)} rows, figures past a limit: {marked}")
     summary.append(f"worst load-sweep miss: {worst.percent:+.2f} % in {worst.figure} of {worst.run}" if worst else
                    "worst load-sweep miss: none, no load run has a figure")
+
+    # Tabulate the tolerance study with each bench's verdict, then the efficiency reference and the stale state
+    differences = tolerance_differences(by_group["tolerance"])
+    verdicts = tolerance_verdicts(differences)
+    lines += [GROUPS["tolerance"], "-" * len(GROUPS["tolerance"]), ""]
+    lines += paragraph("Every sign-off pump bench runs here at reltol 1e-3 and at 1e-4, from the stored settled state "
+                       "of its corner, with the phases bench without mismatch. A bench may run at 1e-3 only where "
+                       "every figure moves less than 1 mV on the outputs, 2 % on ripple, rise time and discharge "
+                       "time, 0.5 point on efficiency, 10 mV on vmax_v and 20 ps on the gaps, and the mode bench's "
+                       "errors not at all. Figures without a limit are shown for their size.")
+    lines += rst_table(["bench", "corner", "figure", "unit", "reltol 1e-3", "reltol 1e-4", "difference", "limit",
+                        "verdict"], tolerance_rows(differences), [8, 8, 18, 4, 10, 10, 10, 8, 8])
+    cost = {}
+    for outcome in by_group["tolerance"]:
+        tolerance = outcome.case.bench.rsplit("_tol_", 1)[1]
+        cost.setdefault((outcome.case.base_bench, tolerance), 0.0)
+        cost[(outcome.case.base_bench, tolerance)] += outcome.minutes or 0.0
+    verdict_rows = [[f"``{bench}``", "yes" if allowed else "no", reason,
+                     *(f"{cost.get((bench, tolerance), 0.0):.1f}" for tolerance, _ in TOLERANCES)]
+                    for bench, (allowed, reason) in verdicts.items()]
+    lines += rst_table(["bench", "1e-3 allowed", "reason", "minutes at 1e-3", "minutes at 1e-4"], verdict_rows,
+                       [10, 8, 50, 8, 8])
+    for bench, (allowed, reason) in verdicts.items():
+        summary.append(f"tolerance: {bench} {'may' if allowed else 'may not'} run at 1e-3: {reason}")
+
+    reference = {outcome.case.bench.rsplit("_tol_", 1)[1]: outcome
+                 for outcome in [*by_group["reference"], *by_group["tolerance"]]
+                 if outcome.case.base_bench == "n4" and outcome.case.corner == LOAD_CORNER}
+    lines += [GROUPS["reference"], "-" * len(GROUPS["reference"]), ""]
+    lines += paragraph("The efficiency of ``n4`` at tt is read two ways in the same run: from the supply charge that "
+                       "a copy of the vvdd current counts on an ideal capacitor (``efficiency``, the figure of the "
+                       "row), and from a trapezoid over the saved supply power (``efficiency_integral``). The run at "
+                       "reltol 1e-6 is the reference, and each reading's miss is taken against its counted figure.")
+    rows, closer = reference_rows(reference)
+    lines += rst_table(["reltol", "run", "efficiency (%)", "miss (points)", "efficiency_integral (%)",
+                        "miss (points)"], rows, [8, 20, 10, 10, 10, 10])
+    lines += paragraph(closer)
+    summary.append(f"reference: {closer}")
+
+    lines += [GROUPS["stale"], "-" * len(GROUPS["stale"]), ""]
+    lines += paragraph(f"The ``n4`` bench runs at {STALE_CORNER} from the state stored for tt (``{STALE_BENCH}``), "
+                       "beside the sign-off deck from its own state. The settling rule is the same, so the figures "
+                       "must agree within it and only the cycles may grow.")
+    rows, _ = figure_rows(by_group["stale"], spec)
+    lines += rst_table(["run", "figure", "value", "unit", "past a limit", "commit"], rows, [20, 14, 22, 6, 22, 16])
 
     # List the run times and every run without figures
     for outcome in outcomes:

@@ -3,13 +3,13 @@
 import argparse
 import sys
 
-from taylift import (bench_decks, characterise, characterise_pump, compare, compare_pump, model_command, netlist,
-                     pump_study, search, stress)
+from taylift import (bench_decks, benchmark, characterise, characterise_pump, compare, compare_pump, costs,
+                     model_command, netlist, pump_study, search, states, stress)
 from taylift.errors import TayliftError
 
 # Each module adds its own subcommands, with a handler that returns the exit status
-MODULES = (netlist, compare, model_command, characterise, search, bench_decks, compare_pump, pump_study, stress,
-           characterise_pump)
+MODULES = (netlist, compare, model_command, characterise, search, benchmark, bench_decks, compare_pump, pump_study,
+           stress, characterise_pump, costs, states)
 
 
 def parser() -> argparse.ArgumentParser:

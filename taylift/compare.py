@@ -7,7 +7,6 @@ import sys
 import threading
 import time
 from collections.abc import Callable
-from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +18,7 @@ from taylift.kits import Kit, SignoffCorner, find_kit
 from taylift.model_table import (Figure, Row, largest_misses, margin_lines, model_miss, row_data, table_lines,
                                   write_json)
 from taylift.netlist import differences, read_netlist, render_stage
+from taylift.pool import JobPool, check_jobs
 from taylift.pump_model import Operating, Prediction, RiseFit, design_from_sizes, predict, read_rise_fit
 from taylift.report import report
 from taylift.search import MEASURED_FLOORS_PERCENT
@@ -197,9 +197,7 @@ class Runner:
     """Runs variants on a pool, each start-up once the settled N=4 output of its corner is known."""
 
     def __init__(self, run_root: Path, jobs: int, report: Callable[[str], None]):
-        if jobs < 1:
-            raise TayliftError(f"--jobs {jobs}: need 1 or more")
-        self.run_root, self.jobs, self.report = Path(run_root), jobs, report
+        self.run_root, self.jobs, self.report = Path(run_root), check_jobs(jobs), report
         self.lock = threading.Lock()
 
     def say(self, variant: Variant, line: str) -> None:
@@ -223,30 +221,25 @@ class Runner:
         startups = {(v.case.kit.name, v.corner.name): v for v in planned if v.startup}
         rows: dict[str, Row] = {}
         failures: list[tuple[str, str]] = []
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            pending: dict[Future, Variant] = {pool.submit(self.chain, v): v for v in chains}
-            while pending:
-                done, _ = wait(pending, return_when=FIRST_COMPLETED)
-                for future in done:
-                    variant = pending.pop(future)
-                    try:
-                        row = future.result()
-                    except TayliftError as error:
-                        failures.append((variant.name, str(error)))
-                        self.say(variant, f"failed: {error}")
-                        row = None
-                    if row is not None:
-                        rows[variant.name] = row
-                        self.say(variant, f"done in {row.seconds:.1f} s")
+        with JobPool[Variant](self.jobs) as pool:
+            for variant in chains:
+                pool.add(variant, self.chain, variant)
+            for variant, row, error in pool.finished():
+                if error is not None:
+                    failures.append((variant.name, str(error)))
+                    self.say(variant, f"failed: {error}")
+                else:
+                    rows[variant.name] = row
+                    self.say(variant, f"done in {row.seconds:.1f} s")
 
-                    # Start the corner's start-up run from the settled N=4 output, or fail it with its chain
-                    key = (variant.case.kit.name, variant.corner.name)
-                    if not variant.startup and variant.stages == STARTUP_STAGES and key in startups:
-                        follower = startups.pop(key)
-                        if row is None:
-                            failures.append((follower.name, f"not run, since {variant.name} failed"))
-                        else:
-                            pending[pool.submit(self.startup, follower, row.figure("vout").simulated)] = follower
+                # Start the corner's start-up run from the settled N=4 output, or fail it with its chain
+                key = (variant.case.kit.name, variant.corner.name)
+                if not variant.startup and variant.stages == STARTUP_STAGES and key in startups:
+                    follower = startups.pop(key)
+                    if error is not None:
+                        failures.append((follower.name, f"not run, since {variant.name} failed"))
+                    else:
+                        pool.add(follower, self.startup, follower, row.figure("vout").simulated)
         for follower in startups.values():
             failures.append((follower.name, f"not run, since no N={STARTUP_STAGES} chain ran at its corner"))
         ordered = [rows[v.name] for v in planned if v.name in rows]

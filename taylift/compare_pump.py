@@ -18,6 +18,7 @@ from taylift.ngspice import ERROR
 from taylift.pump_model import design_from_sizes, read_rise_fit
 from taylift.pump_prediction import PumpFigures, predict_corners, read_built_parts
 from taylift.report import report
+from taylift.run_log import read_log_figures, run_logs
 from taylift.sizes import read_pump_sizes
 from taylift.spec import limits_path, read_spec
 
@@ -66,9 +67,6 @@ CHECKED = (
     Checked("idle", 1, "leakage_n1", "nA", 1e9, "idle", "ivdd_n1_na", "idle_amps"),
 )
 
-# The log of the post script that signoff runs after a deck, beside its run log
-POST_LOG = "post.log"
-
 # Settled benches by stage count, and every figure read from each bench's run log
 SETTLED = {"n4": 4, "n3": 3, "n2": 2, "n1": 1}
 SETTLED_FIGURES = ("vout", "ripple_mv", "drift_uv", "cycles", "vmax_v")
@@ -80,10 +78,6 @@ LOGGED = {
     "startup": ("rise_us",),
     "idle": ("ivdd_n4_na", "ivdd_n1_na"),
 }
-
-# A printed figure is "name = number", as echo and print write it, or with the words that meas adds after it
-PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*(.*?)\s*$")
-MEASURE_WORDS = re.compile(r"[a-z]+=")
 
 
 @dataclass(frozen=True)
@@ -244,56 +238,21 @@ class Settling:
         return abs(self.drift_uv) <= 1e6 * DRIFT_LIMIT
 
 
-def _log_lines(path: Path) -> list[str]:
-    try:
-        return path.read_text(errors="replace").splitlines()
-    except FileNotFoundError:
-        raise TayliftError(f"{path}: no run log") from None
-    except OSError as error:
-        raise TayliftError(f"{path}: cannot read ({error.strerror})") from None
-
-
 def read_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
     """The named figures of one run, each printed exactly once as a finite number, in its run log or in the log of
     the post script beside it (post.log, where taylift stress prints vmax_v)."""
-    logs = [(path, _log_lines(path))]
-    post = path.with_name(POST_LOG)
-    if post.exists():
-        logs.append((post, _log_lines(post)))
 
     # Refuse a run with an ngspice error, which signoff voids
-    for where, lines in logs:
+    for where, lines in run_logs(path):
         for number, line in enumerate(lines, start=1):
             if ERROR.search(line):
                 raise TayliftError(f"{where}:{number}: ngspice reported '{line.strip()[:120]}'")
 
-    # Collect the wanted names, in any case, as signoff reads them
-    printed: dict[str, list[tuple[str, str, str]]] = {name: [] for name in names}
-    for where, lines in logs:
-        for number, line in enumerate(lines, start=1):
-            match = PRINTED.fullmatch(line)
-            if match and match[1].lower() in printed:
-                printed[match[1].lower()].append((f"{where}:{number}", match[2], match[3]))
-
-    figures = {}
-    for name, found in printed.items():
-        if not found:
-            reasons = [line.strip() for _, lines in logs for line in lines
-                       if re.match(rf"\s*({name}|figures) not printed:", line)]
-            said = f" (the log says: {reasons[0]})" if reasons else ""
-            raise TayliftError(f"{path}: {name} is not printed{said}")
-        if len(found) > 1:
-            places = ", ".join(place for place, _, _ in found)
-            raise TayliftError(f"{path}: {name} is printed {len(found)} times ({places}), not once")
-        place, word, rest = found[0]
-        try:
-            value = float(word)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or (rest and not MEASURE_WORDS.match(rest)):
-            raise TayliftError(f"{place}: {name} = '{f'{word} {rest}'.strip()}' is not one finite number")
-        figures[name] = value
-    return figures
+    figures = read_log_figures(path, names)
+    if figures.unprinted:
+        name, said = next(iter(figures.unprinted.items()))
+        raise TayliftError(f"{path}: {name} is not printed{f' (the log says: {said})' if said else ''}")
+    return figures.values
 
 
 def bench_folders(folders: list[Path], bench: str) -> list[Path]:

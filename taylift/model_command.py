@@ -45,6 +45,8 @@ def prediction_lines(prediction: Prediction) -> list[str]:
 
 
 def model_command(arguments: argparse.Namespace) -> int:
+    if arguments.load < 0:
+        raise TayliftError(f"--load {arguments.load:g} A is negative; give 0 for an open load or a positive current")
     operating = Operating(vdd=arguments.vdd, frequency=arguments.freq, load_amps=arguments.load,
                           load_farads=arguments.cload, bypass_ohms=arguments.bypass)
     overrides = {key: value for key, value in (("stages", arguments.stages), ("capacitance", arguments.cap),

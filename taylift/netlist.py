@@ -12,6 +12,8 @@ from pathlib import Path
 from typing import Any
 
 from taylift.errors import TayliftError
+from taylift.pump_netlist import (DIFFUSION_UM, FINGERS, MIM_COUNTS, junctions, pump_body, pump_request,
+                                  read_circuit_sizes)
 from taylift.render import render
 from taylift.report import report
 from taylift.sizes import PumpSizes, StageSizes, Transistor, read_pump_sizes, read_sizes
@@ -23,18 +25,6 @@ HDL21_PYTHON = Path(".venv-hdl21/bin/python")
 HDL21_TIMEOUT = 300
 JINJA2 = "the Jinja2 templates"
 PARTS = ("stage", "chain", "pump")
-
-# Finger parameter of each kit's transistor models
-FINGERS = {"sky130": "nf", "ihp-sg13g2": "ng"}
-
-# Give SKY130 transistors drain and source junctions over 0.29 um of diffusion, as the kit's xschem
-# symbols do, because BSIM4 models no junction capacitance without ad and pd. The SG13G2 model
-# subcircuits compute their own junctions when as is left at 0.
-DIFFUSION_UM = {"sky130": 0.29}
-
-# Write the MIM unit count under each name the kit's symbol writes. The SKY130 model divides its
-# mismatch by sqrt(mf) and leaves the capacitance to m.
-MIM_COUNTS = {"sky130": ("mf", "m"), "ihp-sg13g2": ("m",)}
 
 # Kit package that Hdl21 uses for each kit
 KIT_PACKAGES = {"sky130": "sky130-hdl21", "ihp-sg13g2": "ihp-hdl21"}
@@ -100,21 +90,11 @@ def read_job(sizes_path: Path, parts: tuple[str, ...]) -> Job:
         raise TayliftError(f"{sizes_path}: a chain or pump needs the stage count, which only a charge_pump.json holds")
     circuit = None
     if "pump" in parts:
-        from taylift.pump_netlist import read_circuit_sizes
-
         circuit = read_circuit_sizes(sizes_path)
     return Job(sizes_path, stage, pump.stages if pump is not None else None, circuit)
 
 
 # Jinja2 templates
-def junctions(device: Transistor, diffusion_um: float) -> dict[str, float]:
-    """Drain and source areas (um2) and perimeters (um), by the formulas of the SKY130 xschem symbols."""
-    finger_um = device.width_um / device.fingers
-    drains, sources = (device.fingers + 1) // 2, (device.fingers + 2) // 2
-    return {"ad": drains * finger_um * diffusion_um, "as": sources * finger_um * diffusion_um,
-            "pd": 2 * drains * (finger_um + diffusion_um), "ps": 2 * sources * (finger_um + diffusion_um)}
-
-
 def stage_body(sizes: StageSizes) -> str:
     diffusion_um = DIFFUSION_UM.get(sizes.kit.name)
     transistors = []
@@ -145,8 +125,6 @@ def jinja_bodies(job: Job, parts: tuple[str, ...]) -> dict[str, str]:
         assert job.stages is not None
         bodies["chain"] = chain_body(job.stages)
     if "pump" in parts:
-        from taylift.pump_netlist import pump_body
-
         bodies["pump"] = pump_body(job.circuit)
     return bodies
 
@@ -182,8 +160,6 @@ def hdl21_request(job: Job, parts: tuple[str, ...], raw: bool = False) -> dict[s
     if "chain" in parts:
         request["chain"] = {"stages": job.stages}
     if "pump" in parts:
-        from taylift.pump_netlist import pump_request
-
         request["pump"] = pump_request(job.circuit)
     return request
 

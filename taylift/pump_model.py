@@ -273,9 +273,11 @@ def predict(design: PumpDesign, operating: Operating, corner: CornerData | None 
     vdd, frequency, load = operating.vdd, operating.frequency, operating.load_amps
     if not 1 <= active <= design.stages:
         raise TayliftError(f"active stages {active} must be 1 to {design.stages}")
-    if design.capacitance <= 0 or frequency <= 0 or vdd <= 0 or load < 0 or operating.load_farads <= 0:
-        raise TayliftError(f"the model needs C > 0, f > 0, VDD > 0, Iload >= 0 and Cload > 0 (C {design.capacitance:g},"
-                           f" f {frequency:g}, VDD {vdd:g}, Iload {load:g}, Cload {operating.load_farads:g})")
+    if load < 0:
+        raise TayliftError(f"load current {load:g} A is negative; give 0 for an open load or a positive current")
+    if design.capacitance <= 0 or frequency <= 0 or vdd <= 0 or operating.load_farads <= 0:
+        raise TayliftError(f"the model needs C > 0, f > 0, VDD > 0 and Cload > 0 (C {design.capacitance:g},"
+                           f" f {frequency:g}, VDD {vdd:g}, Cload {operating.load_farads:g})")
     fit = fit or RiseFit()
     notes: list[str] = []
     capacitance, branch, half = design.capacitance, design.capacitance / 2, 1 / (2 * frequency)
@@ -360,9 +362,10 @@ def predict(design: PumpDesign, operating: Operating, corner: CornerData | None 
         shoot_through=chains * shoot,
         driver_leakage=2 * design.stages * running,
     )
+    # Nothing is delivered to an open load, and without switch losses nothing is drawn either
     delivered = taps[-1] * load
-    efficiency = 100 * delivered / (vdd * currents.total)
-    core_efficiency = 100 * delivered / (vdd * currents.core)
+    efficiency = 100 * delivered / (vdd * currents.total) if load > 0 else 0.0
+    core_efficiency = 100 * delivered / (vdd * currents.core) if load > 0 else 0.0
 
     # Ripple on the load and the flying capacitor that the top stage connects to it
     total_farads = operating.load_farads + branch

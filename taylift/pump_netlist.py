@@ -6,6 +6,7 @@ from typing import Any
 
 from taylift.errors import TayliftError
 from taylift.jsonfile import read_object
+from taylift.render import plain_number, render
 from taylift.sizes import (
     Capacitor,
     PumpSizes,
@@ -18,6 +19,18 @@ from taylift.sizes import (
 )
 
 TOP_PORTS = ("vdd", "vss", "clk", "n1", "n0", "dis", "vout")
+
+# Finger parameter of each kit's transistor models
+FINGERS = {"sky130": "nf", "ihp-sg13g2": "ng"}
+
+# Give SKY130 transistors drain and source junctions over 0.29 um of diffusion, as the kit's xschem
+# symbols do, because BSIM4 models no junction capacitance without ad and pd. The SG13G2 model
+# subcircuits compute their own junctions when as is left at 0.
+DIFFUSION_UM = {"sky130": 0.29}
+
+# Write the MIM unit count under each name the kit's symbol writes. The SKY130 model divides its
+# mismatch by sqrt(mf) and leaves the capacitance to m.
+MIM_COUNTS = {"sky130": ("mf", "m"), "ihp-sg13g2": ("m",)}
 
 # Least transistor width in um that the kit's models take; below it ngspice finds no model bin
 LEAST_WIDTH_UM = {"sky130": 0.42}
@@ -390,10 +403,15 @@ def detector_instances(circuit: CircuitSizes, taps: list[str]) -> list[Instance]
 
 
 # Jinja2 rendering
-def instance_line(instance: Instance, circuit: CircuitSizes) -> str:
-    from taylift.netlist import DIFFUSION_UM, FINGERS, MIM_COUNTS, junctions
-    from taylift.render import plain_number
+def junctions(device: Transistor, diffusion_um: float) -> dict[str, float]:
+    """Drain and source areas (um2) and perimeters (um), by the formulas of the SKY130 xschem symbols."""
+    finger_um = device.width_um / device.fingers
+    drains, sources = (device.fingers + 1) // 2, (device.fingers + 2) // 2
+    return {"ad": drains * finger_um * diffusion_um, "as": sources * finger_um * diffusion_um,
+            "pd": 2 * drains * (finger_um + diffusion_um), "ps": 2 * sources * (finger_um + diffusion_um)}
 
+
+def instance_line(instance: Instance, circuit: CircuitSizes) -> str:
     kit = circuit.pump.kit
     nodes = " ".join(instance.nodes)
     if instance.cell is not None:
@@ -416,8 +434,6 @@ def instance_line(instance: Instance, circuit: CircuitSizes) -> str:
 
 
 def pump_body(circuit: CircuitSizes) -> str:
-    from taylift.render import render
-
     cells = [(cell.name, cell.ports, [instance_line(item, circuit) for item in cell.instances])
              for cell in pump_cells(circuit)]
     return render("charge_pump.spice.j2", cells=cells)

@@ -9,7 +9,6 @@ import re
 import threading
 import time
 from collections.abc import Callable
-from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
@@ -22,6 +21,7 @@ from taylift.kits import SignoffCorner, corner_lines
 from taylift.measure import DRIFT_LIMIT, WINDOW, Traces, Waveform, efficiency, read_traces, stage_figures
 from taylift.netlist import header, jinja_bodies, read_job, shown_path, write_text
 from taylift.ngspice import echoed_number, prepare_run, run_deck
+from taylift.pool import JobPool
 from taylift.pump_model import Operating, design_from_sizes, predict
 from taylift.render import render
 from taylift.report import report
@@ -573,8 +573,6 @@ def model_check(sizes: PumpSizes, devices_path: Path) -> tuple[tuple[float, ...]
 
 def run_study(results: list[VariantResult], runs: list[Run], jobs: int, say: Callable[[str], None]) -> None:
     """Every run of every variant, jobs at a time."""
-    if jobs < 1:
-        raise TayliftError(f"--jobs {jobs}: need 1 or more")
     lock = threading.Lock()
 
     def tell(result: VariantResult, run: Run) -> Callable[[str], None]:
@@ -583,25 +581,19 @@ def run_study(results: list[VariantResult], runs: list[Run], jobs: int, say: Cal
                 say(f"{result.files.variant.name} {run.name}: {text}")
         return line
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending: dict[Future, tuple[VariantResult, Run]] = {}
+    with JobPool[tuple[VariantResult, Run]](jobs) as pool:
         for run in runs:
             for result in results:
-                pending[pool.submit(execute, result.files, run, result.taps, tell(result, run))] = (result, run)
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                result, run = pending.pop(future)
-                try:
-                    outcome = future.result()
-                except TayliftError as error:
-                    result.failures[run.name] = str(error)
-                    tell(result, run)(f"failed: {error}")
-                    continue
-                result.outcomes[run.name] = outcome
-                shown = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
-                                  for key, value in outcome.figures.items())
-                tell(result, run)(f"done in {outcome.seconds:.0f} s: {shown}")
+                pool.add((result, run), execute, result.files, run, result.taps, tell(result, run))
+        for (result, run), outcome, error in pool.finished():
+            if error is not None:
+                result.failures[run.name] = str(error)
+                tell(result, run)(f"failed: {error}")
+                continue
+            result.outcomes[run.name] = outcome
+            shown = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                              for key, value in outcome.figures.items())
+            tell(result, run)(f"done in {outcome.seconds:.0f} s: {shown}")
 
 
 # Targets

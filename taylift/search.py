@@ -755,7 +755,3 @@ def register(commands: argparse._SubParsersAction) -> None:
     size.add_argument("--if-changed", action="store_true", help="search only when an input changed")
     size.add_argument("--no-startup", action="store_true", help="write the sizes without the start-up bench")
     size.set_defaults(handler=size_command)
-
-    from taylift import benchmark
-
-    benchmark.register(commands)

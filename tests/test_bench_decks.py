@@ -1,22 +1,28 @@
 """Sign-off deck tests."""
 
 import argparse
+import json
 import re
+import shutil
 import subprocess
 from collections.abc import Callable
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from taylift.bench_decks import (Count, benches_command, precharge_nodes, render_decks, render_idle, render_settled,
-                                 render_mode, render_startup, mode_runs, saved_nodes, settled_taps, Change, ModeRun,
-                                 LOAD_FARADS, MODE_PULSE)
+from taylift.bench_decks import (COUNTER_FARADS, STATE_DELAY, Count, benches_command, precharge_lines,
+                                 precharge_nodes, precharge_plan, render_decks, render_idle, render_settled,
+                                 render_mode, render_startup, mode_runs, saved_nodes, settled_taps, stale_nodes,
+                                 stale_states, state_selection, Change, ModeRun, LOAD_FARADS, MODE_PULSE)
+from taylift.chain_bench import TIME_STEP
 from taylift.devices import read_devices
 from taylift.errors import TayliftError
 from taylift.kits import find_kit
 from taylift.render import render
 from taylift.sizes import read_pump_sizes
-from taylift.stress import stress_lines
+from taylift.states import CountState, StoredState, read_run, read_states
+from taylift.stress import read_raw, stress_lines
 
 SKY130 = find_kit("sky130")
 
@@ -48,11 +54,36 @@ def checked(folder: Path, netlist: Path) -> dict[str, float]:
     return figures("\n".join(lines))
 
 
-def wrapped(deck: str, *includes: Path) -> str:
-    """A generated deck with the supply parameter and the cells that signoff would add."""
+def wrapped(deck: str, *includes: Path, temp: float | None = None, vdd: float = 1.2) -> str:
+    """A generated deck with the supply parameter, the temperature where given, and the cells that signoff would
+    add."""
     title, rest = deck.split("\n", 1)
-    lines = [title, ".param vdd=1.2", *(f".include {path}" for path in includes)]
+    lines = [title, f".param vdd={vdd:g}", *([] if temp is None else [f".temp {temp:g}"]),
+             *(f".include {path}" for path in includes)]
     return "\n".join(lines) + "\n" + rest
+
+
+def arguments(sizes: Path, netlist: Path, output: Path, design_root: Path, **fields: object) -> argparse.Namespace:
+    """The benches command's arguments, with stored states taken from the design root given unless fields say
+    otherwise."""
+    values = dict(sizes=sizes, netlist=[netlist], devices=None, output=output, load=None, only=None, mode_window=None,
+                  mode_runs=None, states=True, design=design_root, stale=None, reltol=None)
+    return argparse.Namespace(**(values | fields))
+
+
+def stored(cases: Path, root: Path, *corners: str) -> Path:
+    """A design root whose sky130 state folder holds the state case files of the corners given."""
+    folder = root / "sky130" / "states"
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        shutil.copy(cases / f"states_{corner}.json", folder / f"{corner}.json")
+    return root
+
+
+def precharged(node: str, parameter: str, default: str, scale: str = "") -> list[str]:
+    """The .param line of a precharged node's default and its .ic line through that parameter."""
+    value = f"{scale} * {parameter}" if scale else parameter
+    return [f".param {parameter}={default}", f".ic v({node})={{{value}}}"]
 
 
 @pytest.fixture
@@ -111,9 +142,7 @@ def test_missing_netlist_fails(tmp_path: Path) -> None:
 
 def test_garbled_sizes_fail(cases: Path, tmp_path: Path, fails_in_one_line: Callable) -> None:
     def command(path: Path) -> int:
-        return benches_command(argparse.Namespace(sizes=path, netlist=[cases / "bench_pump.spice"], devices=None,
-                                                  output=tmp_path, load=None, only=None, mode_window=None,
-                                                  mode_runs=None))
+        return benches_command(arguments(path, cases / "bench_pump.spice", tmp_path, tmp_path / "design"))
 
     fails_in_one_line(command, cases / "bench_garbled_sizes.json", ["not JSON"])
     assert not list(tmp_path.iterdir())
@@ -148,6 +177,168 @@ def test_precharge_of_four_stages() -> None:
     assert nodes["xdut.xs4.a"] == 4.5 and nodes["vout"] == 5.6 and nodes["xdut.c_4"] == 5.6
 
 
+def test_precharge_plan_of_three_stages() -> None:
+    taps = (2.3, 3.4, 4.5)
+    plan = precharge_plan(Count(3), taps)
+    print([(entry.node, entry.parameter, entry.default, entry.pump) for entry in plan])
+
+    # The latch at N=3, the hold latch released and the lowest stage bypassed, then the active stages' nodes
+    assert [(entry.node, entry.parameter, entry.default, entry.pump) for entry in plan[:7]] == [
+        ("xdut.lat_1", "pre_lat_1", "{vdd}", False), ("xdut.lat_0", "pre_lat_0", "0", False),
+        ("xdut.hold", "pre_hold", "0", False), ("xdut.hold_b", "pre_hold_b", "{vdd}", False),
+        ("xdut.byp_1", "pre_byp_1", "{vdd}", False), ("xdut.byp_2", "pre_byp_2", "0", False),
+        ("xdut.byp_3", "pre_byp_3", "0", False)]
+    assert [(entry.node, entry.default) for entry in plan[7:]] == [
+        (node, "{vdd}" if volts is None else f"{volts:.4f}") for node, volts in precharge_nodes(3, taps)]
+    assert all(entry.pump for entry in plan[7:])
+    parameters = [entry.parameter for entry in plan]
+    assert len(set(parameters)) == len(plan) and "pre_xs2_a" in parameters and "pre_vout" in parameters
+
+    # Every .param ahead of every .ic, and only the pump nodes scaled
+    lines = precharge_lines(plan)
+    assert lines[:len(plan)] == [f".param {entry.parameter}={entry.default}" for entry in plan]
+    assert lines[len(plan):] == [f".ic v({entry.node})={{{entry.parameter}}}" for entry in plan]
+    scaled = precharge_lines(plan, "precharge")
+    assert scaled[:len(plan)] == lines[:len(plan)]
+    assert ".ic v(xdut.lat_1)={pre_lat_1}" in scaled and ".ic v(xdut.byp_1)={pre_byp_1}" in scaled
+    assert ".ic v(vout)={precharge * pre_vout}" in scaled and ".ic v(xdut.xs2.a)={precharge * pre_xs2_a}" in scaled
+
+
+# Stored states
+def made_state(corner: str, temp: float, counts: dict[int, dict[str, float]], vdd: float = 1.2) -> StoredState:
+    return StoredState("sky130", corner, temp, vdd, {stages: CountState(stages, nodes, 20, 50.0, 20.025e-6, "run.log")
+                                                     for stages, nodes in counts.items()}, Path(f"{corner}.json"))
+
+
+def test_state_selection_under_its_temperature_and_supply() -> None:
+    plan = precharge_plan(Count(4), (2.3, 3.4, 4.5, 5.6))
+    states = [made_state("tt", 27, {4: {"vout": 5.1, "xdut.out_3": 4.0593, "xdut.lat_1": 1.19999}}),
+              made_state("ss_cold", -40, {4: {"vout": 4.4, "xdut.out_3": 3.5526, "xdut.lat_1": 1.2}})]
+    lines = state_selection(plan, Count(4), states)
+    print("\n".join(lines))
+
+    # In the plan's order, each state's values inside the test of its own temperature and supply
+    assert lines == [
+        "if abs(temperature - (27)) < 0.01", "  if abs(supply - (1.2)) < 1e-06", "    alterparam pre_lat_1=1.19999",
+        "    alterparam pre_out_3=4.0593", "    alterparam pre_vout=5.1", "    let stored = 1",
+        "    echo progress: precharge from the settled state stored for tt", "  end", "end",
+        "if abs(temperature - (-40)) < 0.01", "  if abs(supply - (1.2)) < 1e-06", "    alterparam pre_lat_1=1.2",
+        "    alterparam pre_out_3=3.5526", "    alterparam pre_vout=4.4", "    let stored = 1",
+        "    echo progress: precharge from the settled state stored for ss_cold", "  end", "end"]
+
+
+def test_stored_files_set_every_precharged_node(cases: Path, tmp_path: Path) -> None:
+    states = read_states(SKY130, stored(cases, tmp_path / "design", "tt", "ss_cold"))
+    for stages in (4, 1):
+        plan = precharge_plan(Count(stages), (2.0,) * stages)
+        lines = state_selection(plan, Count(stages), states)
+        for state in states:
+            start = lines.index(f"    echo progress: precharge from the settled state stored for {state.corner}")
+            nodes = state.counts[stages].nodes
+            assert lines[start - len(plan) - 1:start - 1] == [
+                f"    alterparam {entry.parameter}={nodes[entry.node]:.6g}" for entry in plan]
+        assert stale_nodes(plan, Count(stages), states) == []
+
+
+def test_state_of_another_count_adds_nothing() -> None:
+    plan = precharge_plan(Count(4), (2.3, 3.4, 4.5, 5.6))
+    states = [made_state("tt", 27, {1: {"vout": 2.2, "xdut.lat_1": 0.0}})]
+    assert state_selection(plan, Count(4), states) == []
+    assert stale_nodes(plan, Count(4), states) == []
+
+
+def test_state_that_lacks_a_node_leaves_its_default(cases: Path, sizes, devices, tmp_path: Path, capsys) -> None:
+    tt, = read_states(SKY130, stored(cases, tmp_path / "design", "tt"))
+    nodes = dict(tt.counts[4].nodes)
+    del nodes["xdut.out_2"]
+    partial = replace(tt, counts={4: replace(tt.counts[4], nodes=nodes)})
+    taps = settled_taps(sizes, devices, 4)
+    plan = precharge_plan(Count(4), taps)
+    lines = state_selection(plan, Count(4), [partial])
+    assert not [line for line in lines if "pre_out_2" in line] and "    alterparam pre_out_3=4.0593" in lines
+    assert len([line for line in lines if "alterparam" in line]) == len(plan) - 1
+    assert stale_nodes(plan, Count(4), [partial]) == [("tt", ["xdut.out_2"])]
+
+    # The deck keeps the model's value as the node's default and says which node the state lacks
+    netlist = cases / "bench_pump.spice"
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4), taps, states=[partial])
+    assert set(precharged("xdut.out_2", "pre_out_2", f"{taps[1]:.4f}")) <= set(deck.splitlines())
+    assert "benches: the state of tt at N=4 lacks xdut.out_2, which keep the model's values" in capsys.readouterr().out
+
+
+def test_stale_state_takes_another_corner(cases: Path, tmp_path: Path) -> None:
+    states = read_states(SKY130, stored(cases, tmp_path / "design", "tt", "ss_cold"))
+    cold, tt = states
+    stale = stale_states(states, "tt:ss_cold")
+    print([(state.corner, state.temp, state.counts[4].nodes["vout"], state.path.name) for state in stale])
+
+    # ss_cold keeps its temperature and supply and takes tt's values; tt is left as it was
+    assert [state.corner for state in stale] == ["ss_cold", "tt"] and stale[1] == tt
+    assert (stale[0].temp, stale[0].vdd, stale[0].counts, stale[0].path) == (cold.temp, cold.vdd, tt.counts, tt.path)
+    assert stale_states(states, "ss_cold:tt")[1].counts == cold.counts
+
+    # Either corner unknown, or no pair at all
+    for pair, name in (("tt:nowhere", "nowhere"), ("nowhere:ss_cold", "nowhere"), ("tt", "(none)")):
+        with pytest.raises(TayliftError) as caught:
+            stale_states(states, pair)
+        print(caught.value)
+        assert str(caught.value) == f"--stale {pair}: no stored state of {name} (has ss_cold, tt)"
+
+
+def test_command_takes_the_stored_states(cases: Path, design: Path, tmp_path: Path) -> None:
+    root = stored(cases, tmp_path / "design", "tt", "ss_cold")
+
+    def n4(**fields: object) -> str:
+        output = tmp_path / "benches"
+        benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", output, root,
+                                  only="n4", **fields))
+        return (output / "n4.sp").read_text()
+
+    # Every deck of a stored count picks its state; the files hold N=4 and N=1, and the idle deck sets no precharge
+    benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path / "every", root))
+    for bench in ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases"):
+        deck = (tmp_path / "every" / f"{bench}.sp").read_text()
+        picked = "echo progress: precharge from the settled state stored for ss_cold" in deck
+        print(bench, "picks a stored state" if picked else "has no stored state")
+        assert picked is (bench not in ("n3", "n2", "idle"))
+        assert ("alterparam pre_" in deck) is picked
+
+    # Both stored states, named in the title
+    deck = n4()
+    lines = deck.splitlines()
+    assert "tt.json" in lines[0] and "ss_cold.json" in lines[0]
+    assert lines.index("if abs(temperature - (-40)) < 0.01") < lines.index("    alterparam pre_vout=4.4")
+    assert "    echo progress: precharge from the settled state stored for tt" in lines
+    assert "    alterparam pre_vout=5.1" in lines
+
+    # None with --no-states, and none at a characterisation load, whose settled state differs
+    for fields in (dict(states=False), dict(load=2e-6)):
+        deck = n4(**fields)
+        assert "alterparam" not in deck and "tt.json" not in deck.splitlines()[0]
+
+    # With --stale tt:ss_cold the -40 C test sets tt's values
+    lines = n4(stale="tt:ss_cold").splitlines()
+    cold = lines.index("if abs(temperature - (-40)) < 0.01")
+    assert "    alterparam pre_vout=5.1" in lines[cold:] and "    alterparam pre_vout=4.4" not in lines
+
+
+def test_command_sets_one_reltol_for_every_bench(cases: Path, design: Path, tmp_path: Path) -> None:
+    output = tmp_path / "benches"
+    benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", output, tmp_path / "design",
+                              reltol=1e-5))
+    for bench in ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases"):
+        deck = (output / f"{bench}.sp").read_text().splitlines()
+        assert ".options reltol=10u" in deck, bench
+    assert "option reltol=10u" in (output / "startup.sp").read_text().splitlines()
+
+    # Just past either end of the range fails, before any deck is written
+    for reltol in (0.9e-6, 1.1e-3):
+        with pytest.raises(TayliftError, match=f"reltol {reltol:g} is outside 1e-06 to 0.001"):
+            benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path / "refused",
+                                      tmp_path / "design", reltol=reltol))
+    assert not (tmp_path / "refused").exists()
+
+
 # Rendered decks
 def test_rendered_decks(cases: Path, sizes, devices) -> None:
     netlist = cases / "bench_pump.spice"
@@ -169,32 +360,60 @@ def test_rendered_decks(cases: Path, sizes, devices) -> None:
     assert "vclk clk 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)" in n3
     assert "iload vout 0 dc 1u" in n3 and "cload vout 0 100p" in n3 and ".options reltol=100u" in n3
     assert "vn1 n1 0 dc {vdd}" in n3 and "vn0 n0 0 dc 0" in n3
-    assert ".ic v(xdut.lat_1)={vdd}" in n3 and ".ic v(xdut.lat_0)=0" in n3 and ".ic v(xdut.hold)=0" in n3
-    assert ".ic v(xdut.xs2.a)={vdd}" in n3
-    assert not [line for line in n3 if line.startswith(".ic") and ("g_1" in line or "out_1" in line)]
-    assert f".ic v(xdut.out_2)={taps[0]:.4f}" in n3 and f".ic v(vout)={taps[2]:.4f}" in n3
+    for lines in (precharged("xdut.lat_1", "pre_lat_1", "{vdd}"), precharged("xdut.lat_0", "pre_lat_0", "0"),
+                  precharged("xdut.hold", "pre_hold", "0"), precharged("xdut.hold_b", "pre_hold_b", "{vdd}"),
+                  precharged("xdut.byp_1", "pre_byp_1", "{vdd}"), precharged("xdut.byp_2", "pre_byp_2", "0"),
+                  precharged("xdut.xs2.a", "pre_xs2_a", "{vdd}"),
+                  precharged("xdut.out_2", "pre_out_2", f"{taps[0]:.4f}"),
+                  precharged("vout", "pre_vout", f"{taps[2]:.4f}")):
+        assert set(lines) <= set(n3)
+    assert not [line for line in n3 if line.startswith((".ic", ".param")) and ("g_1" in line or "out_1" in line)]
     assert "let limit = 300" in n3 and "  echo drift_uv = $&drift_uv" in n3
     assert "efficiency" not in decks["n3"] and "  echo efficiency = $&efficiency_percent" in decks["n4"].splitlines()
+    assert "  echo efficiency_integral = $&efficiency_integral" in decks["n4"].splitlines()
 
-    # Start-up: precharge scaled by a parameter, crossing at 90 % of the settled output
+    # The settling loop stops 25 ns past each whole cycle, with the step held to 100 ns, and reports its effort
+    assert "let margin = 2.5e-08" in n3 and "tran 10n 300.25u 0 100n" in n3
+    assert n3[n3.index("while cycles le limit"):].index("end") + 1 == n3[n3.index("while cycles le limit"):].index(
+        "rusage tranpoints traniter trantime")
+
+    # The n4 deck alone counts the supply charge, on a 1 nF capacitor that starts empty
+    n4 = decks["n4"].splitlines()
+    counter = ["fcount qcount 0 vvdd 1", "ccount qcount 0 1n", "rcount qcount 0 1e18", ".ic v(qcount)=0",
+               ".save v(qcount)"]
+    assert n4[n4.index(counter[0]):n4.index(counter[0]) + 5] == counter and "qcount" not in decks["n3"]
+    assert "let supply_counted = vecmin(v(vdd)) * 1e-09 * (charge_stop - charge_start)" in n4
+
+    # Each settled deck prints its count, the time and every precharged node, with no stored state to pick
+    assert ["  echo state: count 3", "  echo state: time $&state_time"] == [
+        line for line in n3 if line.startswith("  echo state: ")][:2]
+    printed = [line.split()[-2] for line in n3 if line.startswith("  echo state: ")][2:]
+    assert printed == [entry.node for entry in precharge_plan(Count(3), taps)]
+    assert "  echo progress: precharge from the model at tt" in n3 and "alterparam" not in decks["n3"]
+
+    # Start-up: the pump nodes' precharge scaled by a parameter, crossing at 90 % of the settled output
     startup = decks["startup"].splitlines()
     assert ".param precharge=1" in startup and "alterparam precharge=0" in startup
-    assert f".ic v(vout)={{precharge * {settled_taps(sizes, devices, 4)[3]:.4f}}}" in startup
+    assert set(precharged("vout", "pre_vout", f"{settled_taps(sizes, devices, 4)[3]:.4f}", "precharge")) <= set(startup)
+    assert set(precharged("xdut.xs1.a", "pre_xs1_a", "{vdd}", "precharge")) <= set(startup)
+    assert set(precharged("xdut.lat_1", "pre_lat_1", "{vdd}")) <= set(startup)
+    assert set(precharged("xdut.hold_b", "pre_hold_b", "{vdd}")) <= set(startup)
     assert "let target = 0.9 * mean_now" in startup and "stop when v(vout) > $target_volts" in startup
-    assert "tran 10n 300.5u" in startup and "option reltol=100u" in startup
+    assert "tran 10n 300.5u 0 100n" in startup and "option reltol=100u" in startup
+    assert startup[startup.index("tran 10n 300.5u 0 100n") + 1] == "rusage tranpoints traniter trantime"
 
     # Idle: gmin, nodeset of the count and of the pump at VDD, both counts
     idle = decks["idle"].splitlines()
     assert ".options gmin=1e-14" in idle and "vclk clk 0 dc 0" in idle and "iload" not in decks["idle"]
+    assert ".options reltol=1m" in idle
     assert ".param count_n1=1 count_n0=1 bypass_1=0 bypass_2=0 bypass_3=0" in idle
     assert ".nodeset v(xdut.lat_1)={count_n1 * vdd}" in idle and ".nodeset v(xdut.g_2)={(1 - bypass_2) * vdd}" in idle
     assert "alterparam bypass_3=1" in idle and idle.count("op") == 2
 
 
 def test_command_writes_every_deck(cases: Path, design: Path, tmp_path: Path) -> None:
-    status = benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                                devices=None, output=tmp_path / "benches", load=None, only=None,
-                                                mode_window=None, mode_runs=None))
+    status = benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path / "benches",
+                                       tmp_path / "design"))
     written = sorted(path.name for path in (tmp_path / "benches").iterdir())
     print(written)
     assert status == 0
@@ -213,18 +432,23 @@ def test_wrong_stage_count_fails(cases: Path, design: Path, devices, tmp_path: P
 # Measures run in ngspice on hand-made circuits
 def efficiency_deck(start: float, stop: float) -> str:
     block = render("bench_efficiency.spice.j2", efficiency_window=5, output="vout", load_amps=1e-6,
-                   load_farads=100e-12)
+                   load_farads=100e-12, counter_farads=COUNTER_FARADS)
     return "\n".join([
         "* efficiency measure on made-up waveforms",
         "vvdd vdd 0 dc 1.2",
         "isupply vdd 0 dc 6u",
         f"vvout vout 0 pwl(0 {start} 10u {stop})",
+        "fcount qcount 0 vvdd 1",
+        f"ccount qcount 0 {COUNTER_FARADS:g}",
+        "rcount qcount 0 1e18",
+        ".ic v(qcount)=0",
         ".control",
         "tran 10n 10.001u",
         "let cycles = 10",
         "let period = 1e-6",
         block,
         "echo efficiency = $&efficiency_percent",
+        "echo efficiency_integral = $&efficiency_integral",
         ".endc",
         ".end",
     ]) + "\n"
@@ -239,9 +463,11 @@ def efficiency_deck(start: float, stop: float) -> str:
 @pytest.mark.parametrize("start, stop, percent", [(5.0, 5.01, 76.5035), (5.01, 5.0, 62.5313)])
 def test_efficiency_with_known_drift(tmp_path: Path, start: float, stop: float, percent: float) -> None:
     output = simulate(tmp_path, "efficiency.sp", efficiency_deck(start, stop))
-    found = figures(output)["efficiency"]
-    print(f"efficiency {found} %, hand calculation {percent} %")
-    assert found == pytest.approx(percent, abs=1e-3)
+    found = figures(output)
+    print(f"efficiency {found['efficiency']} %, from the integral {found['efficiency_integral']} %, hand calculation "
+          f"{percent} %")
+    assert found["efficiency"] == pytest.approx(percent, abs=1e-3)
+    assert found["efficiency_integral"] == pytest.approx(percent, abs=1e-3)
 
 
 def stress_deck(netlist: Path, stand_ins: Path) -> str:
@@ -303,6 +529,99 @@ def test_settled_deck_runs_to_the_known_output(cases: Path, sizes, devices, tmp_
     assert "vmax_v" not in found
     stress = checked(tmp_path, netlist)
     assert stress["vmax_v"] == pytest.approx(5.67, abs=0.05) and stress["vmax_over"] > 0
+
+
+def bench_pump_settled() -> dict[str, float]:
+    """The hand-made pump's settled nodes at N=4: the taps and stage nodes at VDD through their resistors, the gates at
+    0 V, and vout with the top stage's output node at 5.7 V less 30 kOhm times 1 uA."""
+    nodes = {"xdut.lat_1": 1.2, "xdut.lat_0": 1.2, "xdut.hold": 0.0, "xdut.hold_b": 1.2, "xdut.byp_1": 0.0,
+             "xdut.byp_2": 0.0, "xdut.byp_3": 0.0, "vout": 5.67, "xdut.xs4.b": 5.67}
+    for k in range(1, 5):
+        nodes |= {f"xdut.xs{k}.a": 1.2, f"xdut.h_{k}": 1.2, f"xdut.c_{k}": 1.2}
+        if k < 4:
+            nodes |= {f"xdut.out_{k}": 1.2, f"xdut.xs{k}.b": 1.2, f"xdut.g_{k}": 0.0}
+    return nodes
+
+
+def test_settled_deck_prints_the_settled_state(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump.spice"
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4),
+                          settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice", temp=27))
+    (tmp_path / "run.log").write_text(output)
+    state = read_run(tmp_path / "run.log", 4)
+    print(state)
+
+    # The first point past the state delay after the last whole cycle, and every precharged node at its settled value
+    period = 1 / sizes.clock.frequency_hz
+    assert state.cycles == figures(output)["cycles"] and state.drift_uv == figures(output)["drift_uv"]
+    assert STATE_DELAY <= state.time_s - state.cycles * period < STATE_DELAY + TIME_STEP
+    assert list(state.nodes) == [entry.node for entry in precharge_plan(Count(4), settled_taps(sizes, devices, 4))]
+    settled = bench_pump_settled()
+    wrong = {node: (volts, settled[node]) for node, volts in state.nodes.items() if abs(volts - settled[node]) > 1e-3}
+    print("printed and settled values that differ:", wrong)
+    assert not wrong
+
+
+def state_run(cases: Path, sizes, devices, tmp_path: Path, temp: float, vdd: float) -> tuple[str, dict[str, float]]:
+    """Run the n4 deck with the stored states of tt, ss_cold and a 27 C corner at 1.3 V on the hand-made pump at the
+    temperature and supply given, and return its output and every saved node at time 0."""
+    root = stored(cases, tmp_path / "design", "tt", "ss_cold")
+    high = json.loads((cases / "states_tt.json").read_text()) | {"corner": "tt_high", "vdd": 1.3}
+    high["counts"]["4"]["nodes"] |= {"vout": 5.3, "xdut.out_3": 4.2}
+    (root / "sky130" / "states" / "tt_high.json").write_text(json.dumps(high))
+    states = read_states(SKY130, root)
+    assert [state.corner for state in states] == ["ss_cold", "tt", "tt_high"]
+    netlist = cases / "bench_pump.spice"
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4), settled_taps(sizes, devices, 4),
+                          states=states)
+    run = tmp_path / f"temp_{temp:g}"
+    output = simulate(run, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice", temp=temp,
+                                             vdd=vdd))
+    plot, = read_raw(run / "stress.raw")
+    return output, {node: float(plot.samples[0, column]) for node, column in plot.columns.items()}
+
+
+@pytest.mark.parametrize("temp, vdd, source, vout, out_3", [
+    (-40, 1.2, "the settled state stored for ss_cold", 4.4, 3.5526),
+    (27, 1.2, "the settled state stored for tt", 5.1, 4.0593),
+    (27, 1.3, "the settled state stored for tt_high", 5.3, 4.2),
+    (125, 1.2, "the model at tt", None, None),
+])
+def test_settled_deck_takes_the_state_of_its_corner(cases: Path, sizes, devices, tmp_path: Path, temp: float,
+                                                    vdd: float, source: str, vout: float | None, out_3: float | None
+                                                    ) -> None:
+    output, start = state_run(cases, sizes, devices, tmp_path, temp, vdd)
+    taps = settled_taps(sizes, devices, 4)
+    vout = round(taps[3], 4) if vout is None else vout
+    out_3 = round(taps[2], 4) if out_3 is None else out_3
+    print(f"at {temp} C and {vdd} V: vout {start['vout']} V and out_3 {start['xdut.out_3']} V at 0 s")
+
+    # One precharge source, and the run starts from its values, the latch at N=4 whichever it is
+    assert re.findall(r"(?m)^progress: precharge from .*$", output) == [f"progress: precharge from {source}"]
+    assert start["vout"] == pytest.approx(vout, abs=1e-6)
+    assert start["xdut.out_3"] == pytest.approx(out_3, abs=1e-6)
+    assert start["xdut.lat_1"] == pytest.approx(vdd, abs=1e-4) and start["xdut.byp_3"] == pytest.approx(0, abs=1e-4)
+    assert figures(output)["vout"] == pytest.approx(5.67, abs=1e-3)
+
+
+def test_efficiency_counts_the_known_supply_charge(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump_known_supply.spice"
+    deck = render_settled(sizes, [netlist], saved_nodes([netlist], SKY130), Count(4),
+                          settled_taps(sizes, devices, 4))
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice", temp=27))
+    found = figures(output)
+
+    # Over the last 5 periods of 1 us: 5 pulses of 20 uA for 0.5 us, 50 pC from 1.2 V, 60 pJ; the load takes 1 uA at
+    # 5 V less 1 uV for 5 us, 25 pJ less 5 aJ, and the held output leaves the load capacitor's energy as it was
+    assert 1 / sizes.clock.frequency_hz == pytest.approx(1e-6)
+    supply = 1.2 * 5 * 20e-6 * 0.5e-6
+    delivered = 1e-6 * (5 - 1e-6) * 5e-6
+    percent = 100 * delivered / supply
+    print(f"efficiency {found['efficiency']} %, from the integral {found['efficiency_integral']} %, hand calculation "
+          f"{percent:.5f} %")
+    assert found["vout"] == pytest.approx(5 - 1e-6, abs=1e-5)
+    assert found["efficiency"] == pytest.approx(percent, rel=1e-3)
 
 
 def test_settled_deck_withholds_figures_off_count(cases: Path, sizes, devices, tmp_path: Path) -> None:
@@ -380,6 +699,26 @@ def test_startup_deck_times_the_known_rise(cases: Path, sizes, devices, tmp_path
     assert checked(tmp_path, netlist)["vmax_v"] == pytest.approx(5.67, abs=0.05)
 
 
+def test_startup_deck_settles_from_the_stored_state(cases: Path, sizes, devices, tmp_path: Path) -> None:
+    netlist = cases / "bench_pump.spice"
+    states = read_states(SKY130, stored(cases, tmp_path / "design", "tt", "ss_cold"))
+    deck = render_startup(sizes, [netlist], saved_nodes([netlist], SKY130), settled_taps(sizes, devices, 4), states)
+    output = simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice", temp=-40))
+    assert "progress: precharge from the settled state stored for ss_cold" in output
+
+    # The settling run starts from ss_cold's values and the start-up run from 0 V on every pump node, with the
+    # latch at N=4 in both, so the rise is the one from the model's precharge
+    starts = {}
+    for name in ("stress_settling.raw", "stress_startup.raw"):
+        plot, = read_raw(tmp_path / name)
+        starts[name] = {node: float(plot.samples[0, plot.columns[node]]) for node in ("vout", "xdut.out_3",
+                                                                                      "xdut.lat_1")}
+    print(starts)
+    assert starts["stress_settling.raw"] == pytest.approx({"vout": 4.4, "xdut.out_3": 3.5526, "xdut.lat_1": 1.2})
+    assert starts["stress_startup.raw"] == pytest.approx({"vout": 0, "xdut.out_3": 0, "xdut.lat_1": 1.2}, abs=1e-9)
+    assert figures(output)["rise_us"] == pytest.approx(3 * 2.302585 - 0.5, abs=0.02)
+
+
 def test_startup_deck_fails_past_the_cycle_limit(cases: Path, sizes, devices, tmp_path: Path) -> None:
     netlist = cases / "bench_pump_slow.spice"
     deck = render_startup(sizes, [netlist], saved_nodes([netlist], SKY130), settled_taps(sizes, devices, 4))
@@ -443,13 +782,18 @@ def test_rendered_mode_deck(cases: Path, sizes, devices) -> None:
     netlist = cases / "bench_pump.spice"
     deck = render_decks(sizes, devices, [netlist], saved_nodes([netlist], SKY130))["mode"]
     lines = deck.splitlines()
-    assert lines[0].startswith("* mode: count changes through dis") and ".options reltol=1m" in lines
+    assert lines[0].startswith("* mode: count changes through dis") and ".options reltol=100u" in lines
     assert ".param load_farads=1e-10 tn_1=2.75e-06 hi_1=0 lo_1=0 tr_1=5.25e-06 tf_1=1.925e-05" in deck
-    assert "cload vout 0 {load_farads}" in lines and ".ic v(vout)=" in deck and ".ic v(xdut.lat_1)={vdd}" in lines
+    vout = f"{settled_taps(sizes, devices, 4)[3]:.4f}"
+    assert "cload vout 0 {load_farads}" in lines and set(precharged("vout", "pre_vout", vout)) <= set(lines)
+    assert set(precharged("xdut.lat_1", "pre_lat_1", "{vdd}")) <= set(lines)
+    assert set(precharged("xdut.byp_3", "pre_byp_3", "0")) <= set(lines)
 
     # Each run resets with its parameters, runs, and writes its own raw file for the overstress check
     for run in mode_runs():
-        assert f"write stress_{run.name}.raw" in lines and f"tran 10n {run.stop * 1e6:g}u" in lines
+        written = lines.index(f"write stress_{run.name}.raw")
+        assert lines[written - 2:written] == [f"tran 10n {run.stop * 1e6:g}u 0 100n",
+                                              "rusage tranpoints traniter trantime"]
     assert "alterparam load_farads=2e-10" in lines and lines.count("reset") == 5
     assert ".save v(xdut.byp_3)" in lines and ".save v(xdut.hold)" in lines
 
@@ -478,7 +822,8 @@ def test_loaded_decks_precharge_at_the_model_for_that_load(cases: Path, sizes, d
     light_out = settled_taps(sizes, devices, 4, 0.1e-6)[3]
     heavy_out = settled_taps(sizes, devices, 4, 10e-6)[3]
     print(light_out, heavy_out)
-    assert light_out > heavy_out + 2 and f".ic v(vout)={heavy_out:.4f}" in heavy
+    assert light_out > heavy_out + 2 and set(precharged("vout", "pre_vout", f"{heavy_out:.4f}")) <= set(
+        heavy.splitlines())
 
     # Just past either end of the sweep fails
     for load in (0.099e-6, 10.1e-6):
@@ -491,9 +836,8 @@ def test_loaded_decks_precharge_at_the_model_for_that_load(cases: Path, sizes, d
 def test_command_refuses_wrong_choices(cases: Path, design: Path, tmp_path: Path, load, only: str, words: str
                                        ) -> None:
     with pytest.raises(TayliftError, match=words):
-        benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                           devices=None, output=tmp_path, load=load, only=only, mode_window=None,
-                                           mode_runs=None))
+        benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path,
+                                  tmp_path / "design", load=load, only=only))
     assert not list(tmp_path.iterdir())
 
 
@@ -502,9 +846,8 @@ def test_mode_window_for_characterisation(cases: Path, sizes, devices, design: P
     assert runs["down3_early"].changes[0].window == pytest.approx(300e-6)
     assert runs["short_pulse"].changes[0].window == pytest.approx(300e-6)
     with pytest.raises(TayliftError, match="mode window 9e-06 s is outside 1e-05 to 0.0005 s"):
-        benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                           devices=None, output=tmp_path, load=None, only="mode", mode_window=9e-6,
-                                           mode_runs=None))
+        benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path,
+                                  tmp_path / "design", only="mode", mode_window=9e-6))
 
 
 # The mode bench's checks, run in ngspice on a hand-made pump whose nodes follow known waveforms
@@ -609,9 +952,8 @@ def test_mode_change_that_keeps_the_old_count(cases: Path, sizes, devices, tmp_p
 
 def test_mode_runs_chosen_for_characterisation(cases: Path, design: Path, tmp_path: Path) -> None:
     def write(names: str) -> str:
-        benches_command(argparse.Namespace(sizes=design / "charge_pump.json", netlist=[cases / "bench_pump.spice"],
-                                           devices=None, output=tmp_path, load=None, only="mode", mode_window=3e-4,
-                                           mode_runs=names))
+        benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path,
+                                  tmp_path / "design", only="mode", mode_window=3e-4, mode_runs=names))
         return (tmp_path / "mode.sp").read_text()
 
     deck = write("down3_early,down1_early")

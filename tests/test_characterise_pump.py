@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from taylift import characterise_pump
 from taylift.characterise_pump import (CONFIG, LIMITS, SIGNOFF_CONFIG, Case, Miss, document, limit_marks,
-                                       load_models, load_rows, plan, predict_at_load, read_figures, read_outcome,
+                                       load_models, load_rows, plan, predict_at_load, read_outcome,
                                        netlist_digest, run_fault, select, worst_miss)
 from taylift.devices import read_devices
 from taylift.errors import TayliftError
@@ -109,8 +110,9 @@ def test_figures_are_read(cases: Path, tmp_path: Path) -> None:
     outcome = read_outcome(N4_SS_HOT, tmp_path)
     print(outcome)
     assert outcome.problem is None and not outcome.notes
-    assert outcome.values == {"vout": 5.63022, "efficiency": 80.2454, "ripple_mv": 4.65321, "drift_uv": 97.6,
-                              "cycles": 17, "vmax_v": 1.62104, "vmax_mim_v": 1.2219}
+    assert outcome.values == {"vout": 5.63022, "efficiency": 80.2454, "efficiency_integral": 80.9117,
+                              "ripple_mv": 4.65321, "drift_uv": 97.6, "cycles": 17, "vmax_v": 1.62104,
+                              "vmax_mim_v": 1.2219}
     assert outcome.commit == "0123456789" and outcome.minutes == 1.5
 
 
@@ -129,11 +131,16 @@ def test_figure_printed_by_deck_and_check_fails(cases: Path, tmp_path: Path) -> 
     with pytest.raises(TayliftError) as caught:
         read_outcome(N4_SS_HOT, tmp_path)
     print(caught.value)
-    assert "vmax_v is printed 2 times (run.log:18, post.log:1)" in str(caught.value)
+    assert "vmax_v is printed 2 times (run.log:19, post.log:1)" in str(caught.value)
 
 
-def test_garbled_number_fails(cases: Path, fails_in_one_line) -> None:
-    fails_in_one_line(read_figures, cases / "characterise_pump_garbled.txt", [":13:", "ripple_mv", "4.6x321"])
+def test_garbled_number_fails(cases: Path, tmp_path: Path) -> None:
+    folder = keep_run(tmp_path, N4_SS_HOT, cases / "characterise_pump_garbled.txt",
+                      post=cases / "characterise_pump_post.txt")
+    with pytest.raises(TayliftError) as caught:
+        read_outcome(N4_SS_HOT, tmp_path)
+    print(caught.value)
+    assert str(caught.value) == f"{folder / 'run.log'}:13: ripple_mv = '4.6x321' is not one finite number"
 
 
 def test_missing_figure_is_a_row(cases: Path, tmp_path: Path, spec) -> None:
@@ -142,7 +149,7 @@ def test_missing_figure_is_a_row(cases: Path, tmp_path: Path, spec) -> None:
     print(outcome.notes)
     assert outcome.values == {"vmax_v": 1.62104, "vmax_mim_v": 1.2219}
     assert outcome.notes["vout"] == "not printed: the latch or decoder left N=4"
-    assert set(outcome.notes) == {"vout", "ripple_mv", "drift_uv", "cycles", "efficiency"}
+    assert set(outcome.notes) == {"vout", "ripple_mv", "drift_uv", "cycles", "efficiency", "efficiency_integral"}
     text, _ = document([N4_SS_HOT], tmp_path, spec, {}, "runs")
     assert "not printed: the latch or decoder left N=4" in text
 
@@ -241,3 +248,33 @@ def test_netlist_digest_ignores_the_bench_comment(tmp_path: Path) -> None:
     print(digests)
     assert digests["n4"] == digests["idle"] != digests["changed"]
     assert netlist_digest(tmp_path / "absent") == ""
+
+
+# Pool of cases
+def test_case_that_raises_keeps_a_failed_record(monkeypatch: pytest.MonkeyPatch, tmp_path: Path,
+                                                capsys: pytest.CaptureFixture[str]) -> None:
+    def fake_run(case: Case, config: Path, root: Path, work_root: Path, say) -> dict:
+        if case.corner == "ss_hot":
+            raise OSError(28, "No space left on device")
+        if case.corner == "ff_cold":
+            raise TayliftError("cannot read the commit (git)")
+        return {"bench": case.bench, "corner": case.corner, "status": "done", "reason": None, "seconds": 60.0}
+
+    monkeypatch.setattr(characterise_pump, "run_case", fake_run)
+    cases = [N4_SS_HOT, Case("corners", "n4", "ff_cold"), N1_CROSSING]
+    records = characterise_pump.run_cases(cases, tmp_path / "config.toml", tmp_path, tmp_path / "work", 2)
+    output = capsys.readouterr().out
+    print(output)
+    by_corner = {record["corner"]: record for record in records}
+    assert by_corner["ss_cold_1v08"]["status"] == "done"
+    assert by_corner["ss_hot"]["status"] == "failed" and "No space left on device" in by_corner["ss_hot"]["reason"]
+    assert by_corner["ff_cold"]["reason"] == "cannot read the commit (git)"
+    assert json.loads((tmp_path / "n4/ss_hot/run.json").read_text())["status"] == "failed"
+    assert "n4/ss_hot: failed: [Errno 28] No space left on device in 0.0 min" in output
+    assert "n1/ss_cold_1v08: done in 1.0 min" in output
+
+
+def test_cases_need_a_job(tmp_path: Path) -> None:
+    with pytest.raises(TayliftError, match="--jobs 0: need 1 or more"):
+        characterise_pump.run_cases([N4_SS_HOT], tmp_path / "config.toml", tmp_path, tmp_path / "work", 0)
+    assert not (tmp_path / "n4").exists()

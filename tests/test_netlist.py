@@ -6,7 +6,8 @@ import pytest
 
 from taylift.errors import TayliftError
 from taylift.kits import SignoffCorner, corner_lines, mim_unit_farads
-from taylift.netlist import chain_body, differences, junctions, parse_number, read_job, read_netlist, render_stage
+from taylift.netlist import chain_body, differences, parse_number, read_job, read_netlist, render_stage
+from taylift.pump_netlist import junctions
 from taylift.ngspice import echoed_number, prepare_run, run_deck
 from taylift.devices import read_devices
 from taylift.sizes import Transistor, read_pump_sizes, read_sizes

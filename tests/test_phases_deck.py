@@ -6,19 +6,34 @@ from pathlib import Path
 
 import pytest
 
+from taylift.bench_decks import PHASES_LEAD, PHASES_STOP_MARGIN, check_plates, render_phases
 from taylift.errors import TayliftError
-from taylift.phases_deck import check_plates, render_phases
+from taylift.render import spice_number
 from taylift.sizes import read_pump_sizes
 
 VDD = 1.2
 NS = 1e-9
 TAPS = (2.3, 3.4, 4.5, 5.6)
 
-# Hand-made plates: 1 ns ramps, each edge starting this long after its clock edge
+# The clock of the design's pump. The deck measures the a-b edge at the clock's first fall and the b-a edge at its
+# second rise, each within half a period around its edge cut at the stop, PHASES_STOP_MARGIN after the second rise.
+PERIOD = 1 / read_pump_sizes(Path(__file__).resolve().parent.parent / "design" / "sky130"
+                             / "charge_pump.json").clock.frequency_hz
+CLOCK_RISE = PHASES_LEAD
+CLOCK_FALL = PHASES_LEAD + PERIOD / 2
+SECOND_RISE = PHASES_LEAD + PERIOD
+STOP = SECOND_RISE + PHASES_STOP_MARGIN
+WINDOW_AB = (CLOCK_FALL - PERIOD / 4, min(STOP, CLOCK_FALL + PERIOD / 4))
+WINDOW_BA = (SECOND_RISE - PERIOD / 4, min(STOP, SECOND_RISE + PERIOD / 4))
+
+# Hand-made plates: 1 ns ramps, each edge starting this long after its clock edge, repeating every period
 RAMP = 1 * NS
 DELAY = 2 * NS
-CLOCK_RISE = 500 * NS
-CLOCK_FALL = 1000 * NS
+
+# Gaps in ns that put a plate's rising crossing 0.6 ns inside or 0.4 ns past the end of its edge's window. Each
+# falling plate crosses 10 % of VDD 0.9 ns into its ramp, and the rising one 0.1 ns into its own.
+AB_INSIDE, AB_PAST = ((WINDOW_AB[1] - CLOCK_FALL - DELAY - 0.9 * RAMP) / NS + shift for shift in (-0.6, 0.4))
+BA_INSIDE, BA_PAST = ((WINDOW_BA[1] - SECOND_RISE - DELAY - 0.9 * RAMP) / NS + shift for shift in (-0.6, 0.4))
 
 # Gaps of the four stages in ns, a falls and b rises then b falls and a rises
 EVEN = {1: (1.5, 1.9), 2: (1.5, 1.9), 3: (1.5, 1.9), 4: (1.5, 1.9)}
@@ -33,11 +48,11 @@ def plate_parameters(gaps: dict[int, tuple[float, float]], lows: dict[str, float
                      latch_level: float = 1.0) -> list[str]:
     """.param lines that give each stage's plates the gaps between their 10 % crossings.
 
-    Plate b falls from its clock rise, and a crosses 10 % upward the b-a gap after b crosses it downward. Plate a falls
-    from the clock fall, and b crosses 10 % upward the a-b gap after a crosses it downward.
+    Plate b falls from each clock rise, and a crosses 10 % upward the b-a gap after b crosses it downward. Plate a falls
+    from each clock fall, and b crosses 10 % upward the a-b gap after a crosses it downward.
     """
     lows = lows or {}
-    lines = [f".param latch_level={latch_level:g}"]
+    lines = [f".param latch_level={latch_level:g} plate_period={PERIOD:.6e}"]
     for k, (gap_ab, gap_ba) in gaps.items():
         a_start = CLOCK_RISE + DELAY + 0.8 * RAMP + gap_ba * NS
         a_width = CLOCK_FALL + DELAY - a_start - RAMP
@@ -74,24 +89,32 @@ def test_deck_names_every_plate_and_pairs_the_edges(cases: Path, sizes) -> None:
     assert "xdut vdd vss clk n1 n0 dis vout charge_pump" in lines and lines[-1] == ".end"
     assert not [line for line in lines if re.match(r"(?i)\.(lib|include|temp)\b", line)]
 
-    # Count, precharge, load and clock as the n4 deck has them
+    # Count, precharge, load and clock as the n4 deck has them, each precharge through its parameter
     assert "vn1 n1 0 dc {vdd}" in lines and "vn0 n0 0 dc {vdd}" in lines
-    assert ".ic v(xdut.lat_1)={vdd}" in lines and ".ic v(xdut.lat_0)={vdd}" in lines and ".ic v(xdut.hold)=0" in lines
-    assert ".ic v(xdut.xs1.a)={vdd}" in lines and ".ic v(xdut.out_1)=2.3000" in lines
-    assert ".ic v(xdut.xs4.a)=4.5000" in lines and ".ic v(vout)=5.6000" in lines and ".ic v(xdut.c_4)=5.6000" in lines
+    for node, parameter, value in [("xdut.lat_1", "pre_lat_1", "{vdd}"), ("xdut.lat_0", "pre_lat_0", "{vdd}"),
+                                   ("xdut.hold", "pre_hold", "0"), ("xdut.hold_b", "pre_hold_b", "{vdd}"),
+                                   ("xdut.byp_3", "pre_byp_3", "0"), ("xdut.xs1.a", "pre_xs1_a", "{vdd}"),
+                                   ("xdut.out_1", "pre_out_1", "2.3000"), ("xdut.xs4.a", "pre_xs4_a", "4.5000"),
+                                   ("vout", "pre_vout", "5.6000"), ("xdut.c_4", "pre_c_4", "5.6000")]:
+        assert f".param {parameter}={value}" in lines and f".ic v({node})={{{parameter}}}" in lines
     assert "iload vout 0 dc 1u" in lines and "cload vout 0 100p" in lines
-    assert "vclk clk 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)" in lines
-    assert ".options reltol=50u" in lines and "tran 10n 1.52u 0 100n" in lines
+    clock = f"{spice_number(CLOCK_RISE)} 1n 1n {spice_number(PERIOD / 2 - NS)} {spice_number(PERIOD)}"
+    assert f"vclk clk 0 pulse(0 {{vdd}} {clock})" in lines
+    assert ".options reltol=50u" in lines and f"tran 10n {spice_number(STOP)} 0 100n" in lines
+    assert lines[lines.index(f"tran 10n {spice_number(STOP)} 0 100n") + 1] == "rusage tranpoints traniter trantime"
 
-    # Each stage's a-b edge at the clock fall and b-a edge at its second rise, each pair within one stage
+    # Each stage's a-b edge at the clock's first fall and b-a edge at its second rise, each pair within one stage
+    ab = f"from={spice_number(WINDOW_AB[0])} to={spice_number(WINDOW_AB[1])}"
+    ba = f"from={spice_number(WINDOW_BA[0])} to={spice_number(WINDOW_BA[1])}"
+    print(f"a-b window {ab}, b-a window {ba}")
     for k in range(1, 5):
         measures = [line for line in lines if line.startswith("meas tran") and f"_{k} when" in line]
         print("\n".join(measures))
         assert measures == [
-            f"meas tran fall_ab_{k} when v(xdut.pa_{k})=$&level fall=1 from=750n to=1.25u",
-            f"meas tran rise_ab_{k} when v(xdut.pb_{k})=$&level rise=1 from=750n to=1.25u",
-            f"meas tran fall_ba_{k} when v(xdut.pb_{k})=$&level fall=1 from=1.25u to=1.52u",
-            f"meas tran rise_ba_{k} when v(xdut.pa_{k})=$&level rise=1 from=1.25u to=1.52u",
+            f"meas tran fall_ab_{k} when v(xdut.pa_{k})=$&level fall=1 {ab}",
+            f"meas tran rise_ab_{k} when v(xdut.pb_{k})=$&level rise=1 {ab}",
+            f"meas tran fall_ba_{k} when v(xdut.pb_{k})=$&level fall=1 {ba}",
+            f"meas tran rise_ba_{k} when v(xdut.pa_{k})=$&level rise=1 {ba}",
         ]
         for edge in ("ab", "ba"):
             assert f"  let gap = 1e9 * (rise_{edge}_{k} - fall_{edge}_{k})" in lines
@@ -161,19 +184,24 @@ def test_stuck_plate_voids_the_run(cases: Path, sizes, tmp_path: Path) -> None:
                      plate_parameters(EVEN, {"a3": VDD}))
     output = (tmp_path / "output.txt").read_text()
     assert not found
-    assert "phase check: xdut.pa_3 does not fall through 10 % of VDD from 750ns to 1.25us" in output
-    assert "phase check: xdut.pa_3 does not rise through 10 % of VDD from 1.25us to 1.52us" in output
+    ab = f"from {spice_number(WINDOW_AB[0])}s to {spice_number(WINDOW_AB[1])}s"
+    ba = f"from {spice_number(WINDOW_BA[0])}s to {spice_number(WINDOW_BA[1])}s"
+    assert f"phase check: xdut.pa_3 does not fall through 10 % of VDD {ab}" in output
+    assert f"phase check: xdut.pa_3 does not rise through 10 % of VDD {ba}" in output
     assert "gap_ns not printed: 2 of 16 plate crossings not found" in output
 
 
-# Plate a of stage 1 bottoming out at 9 and 11 % of VDD, and plate b of stage 2 crossing 10 % of VDD 0.6 ns before and
-# 0.4 ns after the end of the a-b window at 1.25 us (1002.9 ns plus the gap). At 9 % plate a crosses 10 % 0.989 ns
-# into its fall, (1.2 - 0.12) / (1.2 - 0.108), and 0.011 ns into its rise, so both of its gaps shrink by 0.089 ns.
+# Plate a of stage 1 bottoming out at 9 and 11 % of VDD, plate b of stage 2 crossing 10 % of VDD 0.6 ns before and
+# 0.4 ns after the end of the a-b window, and plate a of stage 2 the same about the end of the b-a window, which is
+# the stop. At 9 % plate a crosses 10 % 0.989 ns into its fall, (1.2 - 0.12) / (1.2 - 0.108), and 0.011 ns into its
+# rise, so both of its gaps shrink by 0.089 ns.
 @pytest.mark.parametrize("gaps, lows, least", [
     (EVEN, {"a1": 0.09 * VDD}, 1.411),
     (EVEN, {"a1": 0.11 * VDD}, None),
-    (EVEN | {2: (246.5, 1.9)}, {}, 1.5),
-    (EVEN | {2: (247.5, 1.9)}, {}, None),
+    (EVEN | {2: (AB_INSIDE, 1.9)}, {}, 1.5),
+    (EVEN | {2: (AB_PAST, 1.9)}, {}, None),
+    (EVEN | {2: (1.5, BA_INSIDE)}, {}, 1.5),
+    (EVEN | {2: (1.5, BA_PAST)}, {}, None),
 ])
 def test_edges_either_side_of_the_level_and_window(cases: Path, sizes, tmp_path: Path, gaps, lows, least) -> None:
     found = simulate(tmp_path, render_phases(sizes, [cases / "phases_pump.spice"], TAPS), cases / "phases_pump.spice",

@@ -350,3 +350,69 @@ def test_model_command_with_a_kit(cases: Path, capsys: pytest.CaptureFixture[str
 def test_model_command_kit_nokit_fails(capsys: pytest.CaptureFixture[str]) -> None:
     assert main(["model", "--kit", "nokit"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# Open and negative load
+def test_open_load_ideal_limit() -> None:
+    # (N + 1) VDD = 6.0 V with no supply current, so the efficiency is 0 rather than 0 / 0
+    prediction = predict(PumpDesign(4, 14e-12), Operating(load_amps=0.0))
+    print(f"open load: vout {prediction.vout:.4f} V, efficiency {prediction.efficiency:.2f} %")
+    assert prediction.vout == pytest.approx(6.0, abs=1e-9)
+    assert prediction.currents.total == 0.0
+    assert prediction.efficiency == 0.0
+    assert prediction.core_efficiency == 0.0
+
+
+def test_load_just_past_open_has_an_efficiency() -> None:
+    # vout = 6.0 - 4 * 1 pA / (1 MHz * 14 pF) = 6.0 V less 0.286 uV; efficiency vout * I / (1.2 V * 5 I) = 99.999995 %
+    prediction = predict(PumpDesign(4, 14e-12), Operating(load_amps=1e-12))
+    print(f"1 pA load: efficiency {prediction.efficiency:.6f} %")
+    assert prediction.efficiency == pytest.approx(100 * (6.0 - 4e-12 / 14e-6) / 6.0, rel=1e-9)
+
+
+def test_open_load_with_switches(cases: Path) -> None:
+    # Reverse and plate currents still flow, so the supply current is above 0 and the efficiency is 0
+    corner = read_devices(cases / "model_devices.json").corner("tt")
+    design = PumpDesign(4, 14e-12, Switches(0.5, 0.5, 0.5, 0.5), None, 2e-9, 1e-9)
+    loaded = predict(design, Operating(), corner)
+    prediction = predict(design, Operating(load_amps=0.0), corner)
+    print(f"open load: vout {prediction.vout:.4f} V, supply {prediction.currents.total * 1e6:.4f} uA")
+    assert prediction.currents.total > 0
+    assert prediction.efficiency == 0.0 and prediction.core_efficiency == 0.0
+    assert prediction.vout > loaded.vout
+
+
+@pytest.mark.parametrize("load", [-1e-6, -1e-15])
+def test_negative_load_fails(load: float) -> None:
+    with pytest.raises(TayliftError, match=f"load current {load:g} A is negative"):
+        predict(PumpDesign(4, 14e-12), Operating(load_amps=load))
+
+
+def test_model_command_open_load(capsys: pytest.CaptureFixture[str]) -> None:
+    status = main(["model", "--stages", "4", "--cap", "14e-12", "--load", "0"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    assert re.search(r"^vout\s+6\.0000 V$", output, re.MULTILINE)
+    assert re.search(r"^efficiency\s+0\.00 %$", output, re.MULTILINE)
+    assert re.search(r"^core_efficiency\s+0\.00 %", output, re.MULTILINE)
+
+
+def test_model_command_open_load_with_a_kit(cases: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    status = main(["model", "--kit", "sky130", "--devices", str(cases / "model_devices.json"),
+                   "--sizes", str(ROOT / "design" / "sky130" / "charge_pump.json"), "--corner", "tt",
+                   "--stages", "4", "--cap", "14e-12", "--load", "0"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    assert re.search(r"^efficiency\s+0\.00 %$", output, re.MULTILINE)
+    assert not re.search(r"^supply_current\s+0\.0000 uA$", output, re.MULTILINE)
+
+
+@pytest.mark.parametrize("kit", [[], ["--kit", "sky130", "--corner", "tt"]])
+def test_model_command_negative_load_fails(kit: list[str], capsys: pytest.CaptureFixture[str]) -> None:
+    assert main(["model", *kit, "--stages", "4", "--cap", "14e-12", "--load=-1e-6"]) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert "--load -1e-06 A is negative" in captured.err
+    assert captured.out == ""

@@ -1,5 +1,7 @@
 """Whole-pump netlist tests."""
 
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -268,3 +270,14 @@ def test_driver_at_the_least_width_builds(cases: Path) -> None:
     widths = [item.device.width_um for item in cells["cp_driver"].instances if item.name == "MN1"]
     print(f"first driver NMOS {widths} um")
     assert widths == [0.42]
+
+
+def test_pump_netlist_does_not_import_the_stage_netlist() -> None:
+    # The kit tables and junctions live here, and netlist.py takes them from here
+    import taylift.netlist as netlist
+    import taylift.pump_netlist as pump_netlist
+
+    assert netlist.FINGERS is pump_netlist.FINGERS and netlist.junctions is pump_netlist.junctions
+    found = subprocess.run([sys.executable, "-c", "import sys, taylift.pump_netlist; print('taylift.netlist' in "
+                            "sys.modules)"], capture_output=True, text=True, check=True, cwd=ROOT)
+    assert found.stdout.strip() == "False"

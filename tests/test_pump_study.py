@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from taylift import pump_study
 from taylift.errors import TayliftError
 from taylift.kits import SignoffCorner
 from taylift.measure import Waveform, read_traces
@@ -397,3 +398,36 @@ def test_idle_run_of_the_committed_pump(design: Path, tmp_path: Path) -> None:
     outcome = execute(files, Run("idle", FF_HOT, 4), (), print)
     print(f"idle at N=4, ff 27 C: {outcome.figures['idle_na']:.4f} nA in {outcome.seconds:.0f} s")
     assert 0 < outcome.figures["idle_na"] < IDLE_BUDGET_NA
+
+
+# Pool of runs
+def test_failed_run_is_kept_and_the_rest_run(monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]
+                                             ) -> None:
+    def fake_execute(files, run: Run, taps, progress) -> Outcome:
+        if run.corner is FF_HOT:
+            raise TayliftError("ngspice exited with 1")
+        return Outcome(run, 12.0, {"edge_ns": 0.1234, "edge_at": "xdut.xs1 a"})
+
+    monkeypatch.setattr(pump_study, "execute", fake_execute)
+    files = pump_study.VariantFiles(Variant("base"), Path("unused"), None, "")
+    result = pump_study.VariantResult(files, (2.4, 3.6, 4.8, 6.0), {})
+    runs = [Run("edges", TT), Run("edges", FF_HOT)]
+    pump_study.run_study([result], runs, 2, print)
+    output = capsys.readouterr().out
+    assert set(result.outcomes) == {runs[0].name}
+    assert result.failures == {runs[1].name: "ngspice exited with 1"}
+    assert f"base {runs[1].name}: failed: ngspice exited with 1" in output
+    assert f"base {runs[0].name}: done in 12 s: edge_ns 0.1234, edge_at xdut.xs1 a" in output
+
+
+def test_run_that_raises_another_error_stops_the_study(monkeypatch: pytest.MonkeyPatch) -> None:
+    def fake_execute(files, run: Run, taps, progress) -> Outcome:
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(pump_study, "execute", fake_execute)
+    files = pump_study.VariantFiles(Variant("base"), Path("unused"), None, "")
+    result = pump_study.VariantResult(files, (), {})
+    with pytest.raises(OSError, match="No space left"):
+        pump_study.run_study([result], [Run("edges", TT)], 1, print)
+    with pytest.raises(TayliftError, match="--jobs 0: need 1 or more"):
+        pump_study.run_study([result], [Run("edges", TT)], 0, print)

@@ -1,11 +1,13 @@
 """Size search tests."""
 
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from taylift.cli import main
+from taylift.cli import main, parser
 from taylift.errors import TayliftError
 from taylift.kits import find_kit
 from taylift.search import (RANGES, Candidate, Margin, check_bound, inverter_count, mim_area, pump_sizes, read_margins,
@@ -288,3 +290,16 @@ def test_startup_bench_over_limit_is_a_miss(cases: Path, tmp_path: Path, monkeyp
     else:
         startup = json.loads((design / "charge_pump.json").read_text())["search"]["startup"]
         assert startup["simulated_us"] == 200.0 and startup["corner"] == "ss_cold"
+
+
+def test_benchmark_is_a_subcommand_of_its_own() -> None:
+    # The command line registers the benchmark, so the search never imports the module that imports it
+    commands = parser()._subparsers._group_actions[0].choices
+    names = list(commands)
+    print(names)
+    assert names.index("benchmark") == names.index("size") + 1
+    assert commands["benchmark"].get_default("handler").__module__ == "taylift.benchmark"
+    assert "--trials" in commands["benchmark"].format_help()
+    probe = "import sys, taylift.search; print('taylift.benchmark' in sys.modules)"
+    found = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True, cwd=ROOT)
+    assert found.stdout.strip() == "False"

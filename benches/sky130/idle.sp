@@ -4,6 +4,9 @@
 * leakage being measured
 .options gmin=1e-14
 
+* Keep reltol at ngspice's default for the operating point
+.options reltol=1m
+
 * Supply and count inputs, clock stopped low
 vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0

@@ -1,4 +1,4 @@
-* n1: N=1 into 1 uA and 100 pF, precharged and run until settled; generated from design/sky130/charge_pump.json and design/sky130/charge_pump.spice by taylift benches, do not edit
+* n1: N=1 into 1 uA and 100 pF, precharged and run until settled; generated from design/sky130/charge_pump.json, design/sky130/states/ff_hot.json, design/sky130/states/ss_cold.json, design/sky130/states/tt.json and design/sky130/charge_pump.spice by taylift benches, do not edit
 
 * Tighten reltol from the default 1e-3, which lets v(vout) wander by millivolts and hides a drift of 0.1 mV per cycle
 .options reltol=100u
@@ -243,23 +243,103 @@ xdut vdd vss clk n1 n0 dis vout charge_pump
 .save v(xdut.xdb.x)
 .save v(xdut.xdc.x)
 
-* Set the count with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
-* stopped until the detector reports them discharged
-.ic v(xdut.lat_1)=0
-.ic v(xdut.lat_0)=0
-.ic v(xdut.hold)=0
-.ic v(xdut.hold_b)={vdd}
-
-* Precharge every node of the active stages at the model's settled value at tt. One deck serves every corner, and the
-* settling loop removes the difference. The operating point holds the bypassed taps at VDD.
-.ic v(vout)=2.3011
-.ic v(xdut.xs4.a)={vdd}
-.ic v(xdut.xs4.b)=2.3011
-.ic v(xdut.h_4)=2.3011
-.ic v(xdut.c_4)=2.3011
+* The count is set with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
+* stopped until the detector reports them discharged. Only the active stages are precharged, and the operating point
+* holds the bypassed taps at VDD. The settling loop removes what a stale state leaves.
+* Set the count, the hold latch and every pump node with .ic, through parameters whose defaults are the count's rails
+* and the model's settled values at tt. The control section puts the stored settled state of the deck's corner in
+* their place where one is stored.
+.param pre_lat_1=0
+.param pre_lat_0=0
+.param pre_hold=0
+.param pre_hold_b={vdd}
+.param pre_byp_1={vdd}
+.param pre_byp_2={vdd}
+.param pre_byp_3={vdd}
+.param pre_vout=2.3011
+.param pre_xs4_a={vdd}
+.param pre_xs4_b=2.3011
+.param pre_h_4=2.3011
+.param pre_c_4=2.3011
+.ic v(xdut.lat_1)={pre_lat_1}
+.ic v(xdut.lat_0)={pre_lat_0}
+.ic v(xdut.hold)={pre_hold}
+.ic v(xdut.hold_b)={pre_hold_b}
+.ic v(xdut.byp_1)={pre_byp_1}
+.ic v(xdut.byp_2)={pre_byp_2}
+.ic v(xdut.byp_3)={pre_byp_3}
+.ic v(vout)={pre_vout}
+.ic v(xdut.xs4.a)={pre_xs4_a}
+.ic v(xdut.xs4.b)={pre_xs4_b}
+.ic v(xdut.h_4)={pre_h_4}
+.ic v(xdut.c_4)={pre_c_4}
 
 .control
 set num_threads=1
+
+* Take the stored settled state of the deck's corner, which a deck can tell only by its temperature and supply
+let temperature = $temp
+let supply = @vvdd[dc]
+let stored = 0
+if abs(temperature - (125)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=4.2396e-07
+    alterparam pre_lat_0=4.23962e-07
+    alterparam pre_hold=5.71607e-08
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=1.2
+    alterparam pre_byp_2=1.2
+    alterparam pre_byp_3=1.2
+    alterparam pre_vout=2.30875
+    alterparam pre_xs4_a=1.13487
+    alterparam pre_xs4_b=2.34713
+    alterparam pre_h_4=1.9851
+    alterparam pre_c_4=2.14693
+    let stored = 1
+    echo progress: precharge from the settled state stored for ff_hot
+  end
+end
+if abs(temperature - (-40)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=2.26371e-08
+    alterparam pre_lat_0=2.26551e-08
+    alterparam pre_hold=2.84191e-09
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=1.2
+    alterparam pre_byp_2=1.2
+    alterparam pre_byp_3=1.2
+    alterparam pre_vout=2.28593
+    alterparam pre_xs4_a=1.10158
+    alterparam pre_xs4_b=2.3484
+    alterparam pre_h_4=2.17914
+    alterparam pre_c_4=2.23244
+    let stored = 1
+    echo progress: precharge from the settled state stored for ss_cold
+  end
+end
+if abs(temperature - (27)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.91294e-08
+    alterparam pre_lat_0=1.91301e-08
+    alterparam pre_hold=2.33206e-09
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=1.2
+    alterparam pre_byp_2=1.2
+    alterparam pre_byp_3=1.2
+    alterparam pre_vout=2.30028
+    alterparam pre_xs4_a=1.12245
+    alterparam pre_xs4_b=2.34857
+    alterparam pre_h_4=2.09751
+    alterparam pre_c_4=2.19891
+    let stored = 1
+    echo progress: precharge from the settled state stored for tt
+  end
+end
+if stored eq 0
+  echo progress: precharge from the model at tt
+else
+  reset
+end
 
 * Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
 * so that no figure comes from a run that did not happen
@@ -269,13 +349,13 @@ let period = 1e-06
 let window = 10
 let limit = 300
 let drift_limit = 0.0001
-let margin = 1e-09
+let margin = 2.5e-08
 
 * Run until the first check, one cycle past the window
 let cycles = window + 1
 let mark = cycles * period + margin
 stop when time > $&mark
-tran 10n 300.01u
+tran 10n 300.25u 0 100n
 
 * Compare cycle means a window apart, and stop once settled or at the cycle limit
 while cycles le limit
@@ -300,6 +380,7 @@ while cycles le limit
   stop when time > $&mark
   resume
 end
+rusage tranpoints traniter trantime
 
 * Figures of the last whole cycle
 let last_start = (cycles - 1) * period
@@ -360,6 +441,36 @@ if count_errors eq 0
   echo ripple_mv = $&ripple_mv
   echo drift_uv = $&drift_uv
   echo cycles = $&cycles
+* Print the state at the last time point for taylift states. The run stopped a whole number of periods and the state
+* delay after a clock fall, so clk is low as at the start of a deck.
+  let last = length(time) - 1
+  let state_time = time[last]
+  echo state: count 1
+  echo state: time $&state_time
+  let state_value = v(xdut.lat_1)[last]
+  echo state: xdut.lat_1 $&state_value
+  let state_value = v(xdut.lat_0)[last]
+  echo state: xdut.lat_0 $&state_value
+  let state_value = v(xdut.hold)[last]
+  echo state: xdut.hold $&state_value
+  let state_value = v(xdut.hold_b)[last]
+  echo state: xdut.hold_b $&state_value
+  let state_value = v(xdut.byp_1)[last]
+  echo state: xdut.byp_1 $&state_value
+  let state_value = v(xdut.byp_2)[last]
+  echo state: xdut.byp_2 $&state_value
+  let state_value = v(xdut.byp_3)[last]
+  echo state: xdut.byp_3 $&state_value
+  let state_value = v(vout)[last]
+  echo state: vout $&state_value
+  let state_value = v(xdut.xs4.a)[last]
+  echo state: xdut.xs4.a $&state_value
+  let state_value = v(xdut.xs4.b)[last]
+  echo state: xdut.xs4.b $&state_value
+  let state_value = v(xdut.h_4)[last]
+  echo state: xdut.h_4 $&state_value
+  let state_value = v(xdut.c_4)[last]
+  echo state: xdut.c_4 $&state_value
 else
   echo figures not printed: the latch or decoder left N=1
 end

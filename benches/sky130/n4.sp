@@ -1,4 +1,4 @@
-* n4: N=4 into 1 uA and 100 pF, precharged and run until settled; generated from design/sky130/charge_pump.json and design/sky130/charge_pump.spice by taylift benches, do not edit
+* n4: N=4 into 1 uA and 100 pF, precharged and run until settled; generated from design/sky130/charge_pump.json, design/sky130/states/ff_hot.json, design/sky130/states/ss_cold.json, design/sky130/states/tt.json and design/sky130/charge_pump.spice by taylift benches, do not edit
 
 * Tighten reltol from the default 1e-3, which lets v(vout) wander by millivolts and hides a drift of 0.1 mV per cycle
 .options reltol=100u
@@ -243,41 +243,202 @@ xdut vdd vss clk n1 n0 dis vout charge_pump
 .save v(xdut.xdb.x)
 .save v(xdut.xdc.x)
 
-* Set the count with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
-* stopped until the detector reports them discharged
-.ic v(xdut.lat_1)={vdd}
-.ic v(xdut.lat_0)={vdd}
-.ic v(xdut.hold)=0
-.ic v(xdut.hold_b)={vdd}
+* The count is set with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
+* stopped until the detector reports them discharged. Only the active stages are precharged, and the operating point
+* holds the bypassed taps at VDD. The settling loop removes what a stale state leaves.
+* Set the count, the hold latch and every pump node with .ic, through parameters whose defaults are the count's rails
+* and the model's settled values at tt. The control section puts the stored settled state of the deck's corner in
+* their place where one is stored.
+.param pre_lat_1={vdd}
+.param pre_lat_0={vdd}
+.param pre_hold=0
+.param pre_hold_b={vdd}
+.param pre_byp_1=0
+.param pre_byp_2=0
+.param pre_byp_3=0
+.param pre_out_1=2.3099
+.param pre_xs1_a={vdd}
+.param pre_xs1_b=2.3099
+.param pre_g_1=2.3099
+.param pre_h_1=2.3099
+.param pre_c_1=2.3099
+.param pre_out_2=3.4199
+.param pre_xs2_a=2.3099
+.param pre_xs2_b=3.4199
+.param pre_g_2=3.4199
+.param pre_h_2=3.4199
+.param pre_c_2=3.4199
+.param pre_out_3=4.5298
+.param pre_xs3_a=3.4199
+.param pre_xs3_b=4.5298
+.param pre_g_3=4.5298
+.param pre_h_3=4.5298
+.param pre_c_3=4.5298
+.param pre_vout=5.6309
+.param pre_xs4_a=4.5298
+.param pre_xs4_b=5.6309
+.param pre_h_4=5.6309
+.param pre_c_4=5.6309
+.ic v(xdut.lat_1)={pre_lat_1}
+.ic v(xdut.lat_0)={pre_lat_0}
+.ic v(xdut.hold)={pre_hold}
+.ic v(xdut.hold_b)={pre_hold_b}
+.ic v(xdut.byp_1)={pre_byp_1}
+.ic v(xdut.byp_2)={pre_byp_2}
+.ic v(xdut.byp_3)={pre_byp_3}
+.ic v(xdut.out_1)={pre_out_1}
+.ic v(xdut.xs1.a)={pre_xs1_a}
+.ic v(xdut.xs1.b)={pre_xs1_b}
+.ic v(xdut.g_1)={pre_g_1}
+.ic v(xdut.h_1)={pre_h_1}
+.ic v(xdut.c_1)={pre_c_1}
+.ic v(xdut.out_2)={pre_out_2}
+.ic v(xdut.xs2.a)={pre_xs2_a}
+.ic v(xdut.xs2.b)={pre_xs2_b}
+.ic v(xdut.g_2)={pre_g_2}
+.ic v(xdut.h_2)={pre_h_2}
+.ic v(xdut.c_2)={pre_c_2}
+.ic v(xdut.out_3)={pre_out_3}
+.ic v(xdut.xs3.a)={pre_xs3_a}
+.ic v(xdut.xs3.b)={pre_xs3_b}
+.ic v(xdut.g_3)={pre_g_3}
+.ic v(xdut.h_3)={pre_h_3}
+.ic v(xdut.c_3)={pre_c_3}
+.ic v(vout)={pre_vout}
+.ic v(xdut.xs4.a)={pre_xs4_a}
+.ic v(xdut.xs4.b)={pre_xs4_b}
+.ic v(xdut.h_4)={pre_h_4}
+.ic v(xdut.c_4)={pre_c_4}
 
-* Precharge every node of the active stages at the model's settled value at tt. One deck serves every corner, and the
-* settling loop removes the difference. The operating point holds the bypassed taps at VDD.
-.ic v(xdut.out_1)=2.3099
-.ic v(xdut.xs1.a)={vdd}
-.ic v(xdut.xs1.b)=2.3099
-.ic v(xdut.g_1)=2.3099
-.ic v(xdut.h_1)=2.3099
-.ic v(xdut.c_1)=2.3099
-.ic v(xdut.out_2)=3.4199
-.ic v(xdut.xs2.a)=2.3099
-.ic v(xdut.xs2.b)=3.4199
-.ic v(xdut.g_2)=3.4199
-.ic v(xdut.h_2)=3.4199
-.ic v(xdut.c_2)=3.4199
-.ic v(xdut.out_3)=4.5298
-.ic v(xdut.xs3.a)=3.4199
-.ic v(xdut.xs3.b)=4.5298
-.ic v(xdut.g_3)=4.5298
-.ic v(xdut.h_3)=4.5298
-.ic v(xdut.c_3)=4.5298
-.ic v(vout)=5.6309
-.ic v(xdut.xs4.a)=4.5298
-.ic v(xdut.xs4.b)=5.6309
-.ic v(xdut.h_4)=5.6309
-.ic v(xdut.c_4)=5.6309
+* Count the charge drawn from vdd with a copy of its current into an ideal capacitor, which the simulator integrates
+* by the circuit's own method. A trapezoid over the saved supply power read 9 points high at reltol 1e-4 and tt with
+* the 100 ns step.
+fcount qcount 0 vvdd 1
+ccount qcount 0 1n
+rcount qcount 0 1e18
+.ic v(qcount)=0
+.save v(qcount)
 
 .control
 set num_threads=1
+
+* Take the stored settled state of the deck's corner, which a deck can tell only by its temperature and supply
+let temperature = $temp
+let supply = @vvdd[dc]
+let stored = 0
+if abs(temperature - (125)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.2
+    alterparam pre_lat_0=1.2
+    alterparam pre_hold=5.70523e-08
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=1.50806e-07
+    alterparam pre_byp_2=1.77477e-07
+    alterparam pre_byp_3=1.84931e-07
+    alterparam pre_out_1=2.30976
+    alterparam pre_xs1_a=1.17776
+    alterparam pre_xs1_b=2.3442
+    alterparam pre_g_1=2.34428
+    alterparam pre_h_1=2.27674
+    alterparam pre_c_1=2.29325
+    alterparam pre_out_2=3.42943
+    alterparam pre_xs2_a=2.28739
+    alterparam pre_xs2_b=3.46304
+    alterparam pre_g_2=3.46312
+    alterparam pre_h_2=3.4153
+    alterparam pre_c_2=3.42236
+    alterparam pre_out_3=4.54554
+    alterparam pre_xs3_a=3.40712
+    alterparam pre_xs3_b=4.57977
+    alterparam pre_g_3=4.57984
+    alterparam pre_h_3=4.51868
+    alterparam pre_c_3=4.53211
+    alterparam pre_vout=5.66377
+    alterparam pre_xs4_a=4.52324
+    alterparam pre_xs4_b=5.70429
+    alterparam pre_h_4=5.36306
+    alterparam pre_c_4=5.51341
+    let stored = 1
+    echo progress: precharge from the settled state stored for ff_hot
+  end
+end
+if abs(temperature - (-40)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.2
+    alterparam pre_lat_0=1.2
+    alterparam pre_hold=2.43092e-09
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=-1.7418e-08
+    alterparam pre_byp_2=3.71186e-08
+    alterparam pre_byp_3=5.56266e-08
+    alterparam pre_out_1=2.25135
+    alterparam pre_xs1_a=1.17778
+    alterparam pre_xs1_b=2.34417
+    alterparam pre_g_1=2.34449
+    alterparam pre_h_1=2.2704
+    alterparam pre_c_1=2.26088
+    alterparam pre_out_2=3.35519
+    alterparam pre_xs2_a=2.23613
+    alterparam pre_xs2_b=3.438
+    alterparam pre_g_2=3.43831
+    alterparam pre_h_2=3.37413
+    alterparam pre_c_2=3.36466
+    alterparam pre_out_3=4.45199
+    alterparam pre_xs3_a=3.33824
+    alterparam pre_xs3_b=4.53629
+    alterparam pre_g_3=4.5366
+    alterparam pre_h_3=4.47045
+    alterparam pre_c_3=4.46122
+    alterparam pre_vout=5.58944
+    alterparam pre_xs4_a=4.4358
+    alterparam pre_xs4_b=5.65527
+    alterparam pre_h_4=5.49773
+    alterparam pre_c_4=5.5431
+    let stored = 1
+    echo progress: precharge from the settled state stored for ss_cold
+  end
+end
+if abs(temperature - (27)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.2
+    alterparam pre_lat_0=1.2
+    alterparam pre_hold=2.43338e-09
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=-9.93366e-09
+    alterparam pre_byp_2=2.98126e-08
+    alterparam pre_byp_3=4.18681e-08
+    alterparam pre_out_1=2.28849
+    alterparam pre_xs1_a=1.18123
+    alterparam pre_xs1_b=2.33979
+    alterparam pre_g_1=2.33997
+    alterparam pre_h_1=2.29835
+    alterparam pre_c_1=2.29342
+    alterparam pre_out_2=3.39956
+    alterparam pre_xs2_a=2.26994
+    alterparam pre_xs2_b=3.44825
+    alterparam pre_g_2=3.44842
+    alterparam pre_h_2=3.41718
+    alterparam pre_c_2=3.40837
+    alterparam pre_out_3=4.50693
+    alterparam pre_xs3_a=3.38075
+    alterparam pre_xs3_b=4.55632
+    alterparam pre_g_3=4.5565
+    alterparam pre_h_3=4.52116
+    alterparam pre_c_3=4.51405
+    alterparam pre_vout=5.62914
+    alterparam pre_xs4_a=4.48851
+    alterparam pre_xs4_b=5.67945
+    alterparam pre_h_4=5.44788
+    alterparam pre_c_4=5.53851
+    let stored = 1
+    echo progress: precharge from the settled state stored for tt
+  end
+end
+if stored eq 0
+  echo progress: precharge from the model at tt
+else
+  reset
+end
 
 * Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
 * so that no figure comes from a run that did not happen
@@ -287,13 +448,13 @@ let period = 1e-06
 let window = 10
 let limit = 300
 let drift_limit = 0.0001
-let margin = 1e-09
+let margin = 2.5e-08
 
 * Run until the first check, one cycle past the window
 let cycles = window + 1
 let mark = cycles * period + margin
 stop when time > $&mark
-tran 10n 300.01u
+tran 10n 300.25u 0 100n
 
 * Compare cycle means a window apart, and stop once settled or at the cycle limit
 while cycles le limit
@@ -318,6 +479,7 @@ while cycles le limit
   stop when time > $&mark
   resume
 end
+rusage tranpoints traniter trantime
 
 * Figures of the last whole cycle
 let last_start = (cycles - 1) * period
@@ -326,7 +488,8 @@ meas tran ripple_pp pp v(vout) from=$&last_start to=$&last_stop
 let ripple_mv = 1e3 * ripple_pp
 
 * Efficiency over the last whole periods: the load current's energy and the change of energy on the load capacitor,
-* over the energy drawn from vvdd, which feeds the clock generator and drivers too
+* over the energy drawn from vvdd, which feeds the clock generator and drivers too. The figure takes the counted
+* supply charge; efficiency_integral is the trapezoid over the saved supply power, printed beside it.
 let efficiency_start = (cycles - 5) * period
 let efficiency_stop = cycles * period
 meas tran load_integral integ v(vout) from=$&efficiency_start to=$&efficiency_stop
@@ -335,7 +498,11 @@ meas tran output_stop find v(vout) at=$&efficiency_stop
 let supply_power = -v(vdd) * i(vvdd)
 meas tran supply_energy integ supply_power from=$&efficiency_start to=$&efficiency_stop
 let delivered = 1e-06 * load_integral + 1e-10 * (output_stop * output_stop - output_start * output_start) / 2
-let efficiency_percent = 100 * delivered / supply_energy
+let efficiency_integral = 100 * delivered / supply_energy
+meas tran charge_start find v(qcount) at=$&efficiency_start
+meas tran charge_stop find v(qcount) at=$&efficiency_stop
+let supply_counted = vecmin(v(vdd)) * 1e-09 * (charge_stop - charge_start)
+let efficiency_percent = 100 * delivered / supply_counted
 
 * Check that the latch and decoder nodes held their rails for N=4
 let count_errors = 0
@@ -391,6 +558,73 @@ if count_errors eq 0
   echo drift_uv = $&drift_uv
   echo cycles = $&cycles
   echo efficiency = $&efficiency_percent
+  echo efficiency_integral = $&efficiency_integral
+* Print the state at the last time point for taylift states. The run stopped a whole number of periods and the state
+* delay after a clock fall, so clk is low as at the start of a deck.
+  let last = length(time) - 1
+  let state_time = time[last]
+  echo state: count 4
+  echo state: time $&state_time
+  let state_value = v(xdut.lat_1)[last]
+  echo state: xdut.lat_1 $&state_value
+  let state_value = v(xdut.lat_0)[last]
+  echo state: xdut.lat_0 $&state_value
+  let state_value = v(xdut.hold)[last]
+  echo state: xdut.hold $&state_value
+  let state_value = v(xdut.hold_b)[last]
+  echo state: xdut.hold_b $&state_value
+  let state_value = v(xdut.byp_1)[last]
+  echo state: xdut.byp_1 $&state_value
+  let state_value = v(xdut.byp_2)[last]
+  echo state: xdut.byp_2 $&state_value
+  let state_value = v(xdut.byp_3)[last]
+  echo state: xdut.byp_3 $&state_value
+  let state_value = v(xdut.out_1)[last]
+  echo state: xdut.out_1 $&state_value
+  let state_value = v(xdut.xs1.a)[last]
+  echo state: xdut.xs1.a $&state_value
+  let state_value = v(xdut.xs1.b)[last]
+  echo state: xdut.xs1.b $&state_value
+  let state_value = v(xdut.g_1)[last]
+  echo state: xdut.g_1 $&state_value
+  let state_value = v(xdut.h_1)[last]
+  echo state: xdut.h_1 $&state_value
+  let state_value = v(xdut.c_1)[last]
+  echo state: xdut.c_1 $&state_value
+  let state_value = v(xdut.out_2)[last]
+  echo state: xdut.out_2 $&state_value
+  let state_value = v(xdut.xs2.a)[last]
+  echo state: xdut.xs2.a $&state_value
+  let state_value = v(xdut.xs2.b)[last]
+  echo state: xdut.xs2.b $&state_value
+  let state_value = v(xdut.g_2)[last]
+  echo state: xdut.g_2 $&state_value
+  let state_value = v(xdut.h_2)[last]
+  echo state: xdut.h_2 $&state_value
+  let state_value = v(xdut.c_2)[last]
+  echo state: xdut.c_2 $&state_value
+  let state_value = v(xdut.out_3)[last]
+  echo state: xdut.out_3 $&state_value
+  let state_value = v(xdut.xs3.a)[last]
+  echo state: xdut.xs3.a $&state_value
+  let state_value = v(xdut.xs3.b)[last]
+  echo state: xdut.xs3.b $&state_value
+  let state_value = v(xdut.g_3)[last]
+  echo state: xdut.g_3 $&state_value
+  let state_value = v(xdut.h_3)[last]
+  echo state: xdut.h_3 $&state_value
+  let state_value = v(xdut.c_3)[last]
+  echo state: xdut.c_3 $&state_value
+  let state_value = v(vout)[last]
+  echo state: vout $&state_value
+  let state_value = v(xdut.xs4.a)[last]
+  echo state: xdut.xs4.a $&state_value
+  let state_value = v(xdut.xs4.b)[last]
+  echo state: xdut.xs4.b $&state_value
+  let state_value = v(xdut.h_4)[last]
+  echo state: xdut.h_4 $&state_value
+  let state_value = v(xdut.c_4)[last]
+  echo state: xdut.c_4 $&state_value
 else
   echo figures not printed: the latch or decoder left N=4
 end

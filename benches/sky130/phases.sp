@@ -1,4 +1,4 @@
-* phases: least gap between the plates of each stage at N=4 into 1 uA and 100 pF, precharged; generated from design/sky130/charge_pump.json and design/sky130/charge_pump.spice by taylift benches, do not edit
+* phases: least gap between the plates of each stage at N=4 into 1 uA and 100 pF, precharged; generated from design/sky130/charge_pump.json, design/sky130/states/ff_hot.json, design/sky130/states/ss_cold.json, design/sky130/states/tt.json and design/sky130/charge_pump.spice by taylift benches, do not edit
 
 * Tighten reltol from the default 1e-3, which moves the gap by up to 0.5 ns
 .options reltol=50u
@@ -10,7 +10,7 @@
 * Supply, clock and count inputs
 vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0
-vclk clk 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)
+vclk clk 0 pulse(0 {vdd} 100n 1n 1n 499n 1u)
 vdis dis 0 dc 0
 vn1 n1 0 dc {vdd}
 vn0 n0 0 dc {vdd}
@@ -243,40 +243,191 @@ xdut vdd vss clk n1 n0 dis vout charge_pump
 .save v(xdut.xdb.x)
 .save v(xdut.xdc.x)
 
-* Set the count with .ic on the latch
-.ic v(xdut.lat_1)={vdd}
-.ic v(xdut.lat_0)={vdd}
-.ic v(xdut.hold)=0
-.ic v(xdut.hold_b)={vdd}
-
-* Precharge every node of the pump at the model's settled value at tt, so that each plate drives the load it has
-* while pumping
-.ic v(xdut.out_1)=2.3099
-.ic v(xdut.xs1.a)={vdd}
-.ic v(xdut.xs1.b)=2.3099
-.ic v(xdut.g_1)=2.3099
-.ic v(xdut.h_1)=2.3099
-.ic v(xdut.c_1)=2.3099
-.ic v(xdut.out_2)=3.4199
-.ic v(xdut.xs2.a)=2.3099
-.ic v(xdut.xs2.b)=3.4199
-.ic v(xdut.g_2)=3.4199
-.ic v(xdut.h_2)=3.4199
-.ic v(xdut.c_2)=3.4199
-.ic v(xdut.out_3)=4.5298
-.ic v(xdut.xs3.a)=3.4199
-.ic v(xdut.xs3.b)=4.5298
-.ic v(xdut.g_3)=4.5298
-.ic v(xdut.h_3)=4.5298
-.ic v(xdut.c_3)=4.5298
-.ic v(vout)=5.6309
-.ic v(xdut.xs4.a)=4.5298
-.ic v(xdut.xs4.b)=5.6309
-.ic v(xdut.h_4)=5.6309
-.ic v(xdut.c_4)=5.6309
+* Every pump node is precharged, so that each plate drives the load it has while pumping
+* Set the count, the hold latch and every pump node with .ic, through parameters whose defaults are the count's rails
+* and the model's settled values at tt. The control section puts the stored settled state of the deck's corner in
+* their place where one is stored.
+.param pre_lat_1={vdd}
+.param pre_lat_0={vdd}
+.param pre_hold=0
+.param pre_hold_b={vdd}
+.param pre_byp_1=0
+.param pre_byp_2=0
+.param pre_byp_3=0
+.param pre_out_1=2.3099
+.param pre_xs1_a={vdd}
+.param pre_xs1_b=2.3099
+.param pre_g_1=2.3099
+.param pre_h_1=2.3099
+.param pre_c_1=2.3099
+.param pre_out_2=3.4199
+.param pre_xs2_a=2.3099
+.param pre_xs2_b=3.4199
+.param pre_g_2=3.4199
+.param pre_h_2=3.4199
+.param pre_c_2=3.4199
+.param pre_out_3=4.5298
+.param pre_xs3_a=3.4199
+.param pre_xs3_b=4.5298
+.param pre_g_3=4.5298
+.param pre_h_3=4.5298
+.param pre_c_3=4.5298
+.param pre_vout=5.6309
+.param pre_xs4_a=4.5298
+.param pre_xs4_b=5.6309
+.param pre_h_4=5.6309
+.param pre_c_4=5.6309
+.ic v(xdut.lat_1)={pre_lat_1}
+.ic v(xdut.lat_0)={pre_lat_0}
+.ic v(xdut.hold)={pre_hold}
+.ic v(xdut.hold_b)={pre_hold_b}
+.ic v(xdut.byp_1)={pre_byp_1}
+.ic v(xdut.byp_2)={pre_byp_2}
+.ic v(xdut.byp_3)={pre_byp_3}
+.ic v(xdut.out_1)={pre_out_1}
+.ic v(xdut.xs1.a)={pre_xs1_a}
+.ic v(xdut.xs1.b)={pre_xs1_b}
+.ic v(xdut.g_1)={pre_g_1}
+.ic v(xdut.h_1)={pre_h_1}
+.ic v(xdut.c_1)={pre_c_1}
+.ic v(xdut.out_2)={pre_out_2}
+.ic v(xdut.xs2.a)={pre_xs2_a}
+.ic v(xdut.xs2.b)={pre_xs2_b}
+.ic v(xdut.g_2)={pre_g_2}
+.ic v(xdut.h_2)={pre_h_2}
+.ic v(xdut.c_2)={pre_c_2}
+.ic v(xdut.out_3)={pre_out_3}
+.ic v(xdut.xs3.a)={pre_xs3_a}
+.ic v(xdut.xs3.b)={pre_xs3_b}
+.ic v(xdut.g_3)={pre_g_3}
+.ic v(xdut.h_3)={pre_h_3}
+.ic v(xdut.c_3)={pre_c_3}
+.ic v(vout)={pre_vout}
+.ic v(xdut.xs4.a)={pre_xs4_a}
+.ic v(xdut.xs4.b)={pre_xs4_b}
+.ic v(xdut.h_4)={pre_h_4}
+.ic v(xdut.c_4)={pre_c_4}
 
 .control
 set num_threads=1
+
+* Take the stored settled state of the deck's corner, which a deck can tell only by its temperature and supply
+let temperature = $temp
+let supply = @vvdd[dc]
+let stored = 0
+if abs(temperature - (125)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.2
+    alterparam pre_lat_0=1.2
+    alterparam pre_hold=5.70523e-08
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=1.50806e-07
+    alterparam pre_byp_2=1.77477e-07
+    alterparam pre_byp_3=1.84931e-07
+    alterparam pre_out_1=2.30976
+    alterparam pre_xs1_a=1.17776
+    alterparam pre_xs1_b=2.3442
+    alterparam pre_g_1=2.34428
+    alterparam pre_h_1=2.27674
+    alterparam pre_c_1=2.29325
+    alterparam pre_out_2=3.42943
+    alterparam pre_xs2_a=2.28739
+    alterparam pre_xs2_b=3.46304
+    alterparam pre_g_2=3.46312
+    alterparam pre_h_2=3.4153
+    alterparam pre_c_2=3.42236
+    alterparam pre_out_3=4.54554
+    alterparam pre_xs3_a=3.40712
+    alterparam pre_xs3_b=4.57977
+    alterparam pre_g_3=4.57984
+    alterparam pre_h_3=4.51868
+    alterparam pre_c_3=4.53211
+    alterparam pre_vout=5.66377
+    alterparam pre_xs4_a=4.52324
+    alterparam pre_xs4_b=5.70429
+    alterparam pre_h_4=5.36306
+    alterparam pre_c_4=5.51341
+    let stored = 1
+    echo progress: precharge from the settled state stored for ff_hot
+  end
+end
+if abs(temperature - (-40)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.2
+    alterparam pre_lat_0=1.2
+    alterparam pre_hold=2.43092e-09
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=-1.7418e-08
+    alterparam pre_byp_2=3.71186e-08
+    alterparam pre_byp_3=5.56266e-08
+    alterparam pre_out_1=2.25135
+    alterparam pre_xs1_a=1.17778
+    alterparam pre_xs1_b=2.34417
+    alterparam pre_g_1=2.34449
+    alterparam pre_h_1=2.2704
+    alterparam pre_c_1=2.26088
+    alterparam pre_out_2=3.35519
+    alterparam pre_xs2_a=2.23613
+    alterparam pre_xs2_b=3.438
+    alterparam pre_g_2=3.43831
+    alterparam pre_h_2=3.37413
+    alterparam pre_c_2=3.36466
+    alterparam pre_out_3=4.45199
+    alterparam pre_xs3_a=3.33824
+    alterparam pre_xs3_b=4.53629
+    alterparam pre_g_3=4.5366
+    alterparam pre_h_3=4.47045
+    alterparam pre_c_3=4.46122
+    alterparam pre_vout=5.58944
+    alterparam pre_xs4_a=4.4358
+    alterparam pre_xs4_b=5.65527
+    alterparam pre_h_4=5.49773
+    alterparam pre_c_4=5.5431
+    let stored = 1
+    echo progress: precharge from the settled state stored for ss_cold
+  end
+end
+if abs(temperature - (27)) < 0.01
+  if abs(supply - (1.2)) < 1e-06
+    alterparam pre_lat_1=1.2
+    alterparam pre_lat_0=1.2
+    alterparam pre_hold=2.43338e-09
+    alterparam pre_hold_b=1.2
+    alterparam pre_byp_1=-9.93366e-09
+    alterparam pre_byp_2=2.98126e-08
+    alterparam pre_byp_3=4.18681e-08
+    alterparam pre_out_1=2.28849
+    alterparam pre_xs1_a=1.18123
+    alterparam pre_xs1_b=2.33979
+    alterparam pre_g_1=2.33997
+    alterparam pre_h_1=2.29835
+    alterparam pre_c_1=2.29342
+    alterparam pre_out_2=3.39956
+    alterparam pre_xs2_a=2.26994
+    alterparam pre_xs2_b=3.44825
+    alterparam pre_g_2=3.44842
+    alterparam pre_h_2=3.41718
+    alterparam pre_c_2=3.40837
+    alterparam pre_out_3=4.50693
+    alterparam pre_xs3_a=3.38075
+    alterparam pre_xs3_b=4.55632
+    alterparam pre_g_3=4.5565
+    alterparam pre_h_3=4.52116
+    alterparam pre_c_3=4.51405
+    alterparam pre_vout=5.62914
+    alterparam pre_xs4_a=4.48851
+    alterparam pre_xs4_b=5.67945
+    alterparam pre_h_4=5.44788
+    alterparam pre_c_4=5.53851
+    let stored = 1
+    echo progress: precharge from the settled state stored for tt
+  end
+end
+if stored eq 0
+  echo progress: precharge from the model at tt
+else
+  reset
+end
 
 * Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
 * so that no figure comes from a run that did not happen
@@ -284,7 +435,8 @@ optran 1 1 1 0 1u 0
 set strict_errorhandling
 
 * Run through the clock's first fall and second rise, the edges after the first, and let the step grow between them
-tran 10n 1.52u 0 100n
+tran 10n 1.12u 0 100n
+rusage tranpoints traniter trantime
 write stress.raw
 
 * Check that the latch and decoder nodes held their rails for N=4
@@ -337,100 +489,100 @@ end
 let level = 0.1 * vecmin(v(vdd))
 let missing = 0
 let fall_ab_1 = -1
-meas tran fall_ab_1 when v(xdut.pa_1)=$&level fall=1 from=750n to=1.25u
+meas tran fall_ab_1 when v(xdut.pa_1)=$&level fall=1 from=350n to=850n
 if fall_ab_1 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_1 does not fall through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pa_1 does not fall through 10 % of VDD from 350ns to 850ns
 end
 let rise_ab_1 = -1
-meas tran rise_ab_1 when v(xdut.pb_1)=$&level rise=1 from=750n to=1.25u
+meas tran rise_ab_1 when v(xdut.pb_1)=$&level rise=1 from=350n to=850n
 if rise_ab_1 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_1 does not rise through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pb_1 does not rise through 10 % of VDD from 350ns to 850ns
 end
 let fall_ab_2 = -1
-meas tran fall_ab_2 when v(xdut.pa_2)=$&level fall=1 from=750n to=1.25u
+meas tran fall_ab_2 when v(xdut.pa_2)=$&level fall=1 from=350n to=850n
 if fall_ab_2 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_2 does not fall through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pa_2 does not fall through 10 % of VDD from 350ns to 850ns
 end
 let rise_ab_2 = -1
-meas tran rise_ab_2 when v(xdut.pb_2)=$&level rise=1 from=750n to=1.25u
+meas tran rise_ab_2 when v(xdut.pb_2)=$&level rise=1 from=350n to=850n
 if rise_ab_2 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_2 does not rise through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pb_2 does not rise through 10 % of VDD from 350ns to 850ns
 end
 let fall_ab_3 = -1
-meas tran fall_ab_3 when v(xdut.pa_3)=$&level fall=1 from=750n to=1.25u
+meas tran fall_ab_3 when v(xdut.pa_3)=$&level fall=1 from=350n to=850n
 if fall_ab_3 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_3 does not fall through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pa_3 does not fall through 10 % of VDD from 350ns to 850ns
 end
 let rise_ab_3 = -1
-meas tran rise_ab_3 when v(xdut.pb_3)=$&level rise=1 from=750n to=1.25u
+meas tran rise_ab_3 when v(xdut.pb_3)=$&level rise=1 from=350n to=850n
 if rise_ab_3 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_3 does not rise through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pb_3 does not rise through 10 % of VDD from 350ns to 850ns
 end
 let fall_ab_4 = -1
-meas tran fall_ab_4 when v(xdut.pa_4)=$&level fall=1 from=750n to=1.25u
+meas tran fall_ab_4 when v(xdut.pa_4)=$&level fall=1 from=350n to=850n
 if fall_ab_4 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_4 does not fall through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pa_4 does not fall through 10 % of VDD from 350ns to 850ns
 end
 let rise_ab_4 = -1
-meas tran rise_ab_4 when v(xdut.pb_4)=$&level rise=1 from=750n to=1.25u
+meas tran rise_ab_4 when v(xdut.pb_4)=$&level rise=1 from=350n to=850n
 if rise_ab_4 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_4 does not rise through 10 % of VDD from 750ns to 1.25us
+  echo phase check: xdut.pb_4 does not rise through 10 % of VDD from 350ns to 850ns
 end
 let fall_ba_1 = -1
-meas tran fall_ba_1 when v(xdut.pb_1)=$&level fall=1 from=1.25u to=1.52u
+meas tran fall_ba_1 when v(xdut.pb_1)=$&level fall=1 from=850n to=1.12u
 if fall_ba_1 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_1 does not fall through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pb_1 does not fall through 10 % of VDD from 850ns to 1.12us
 end
 let rise_ba_1 = -1
-meas tran rise_ba_1 when v(xdut.pa_1)=$&level rise=1 from=1.25u to=1.52u
+meas tran rise_ba_1 when v(xdut.pa_1)=$&level rise=1 from=850n to=1.12u
 if rise_ba_1 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_1 does not rise through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pa_1 does not rise through 10 % of VDD from 850ns to 1.12us
 end
 let fall_ba_2 = -1
-meas tran fall_ba_2 when v(xdut.pb_2)=$&level fall=1 from=1.25u to=1.52u
+meas tran fall_ba_2 when v(xdut.pb_2)=$&level fall=1 from=850n to=1.12u
 if fall_ba_2 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_2 does not fall through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pb_2 does not fall through 10 % of VDD from 850ns to 1.12us
 end
 let rise_ba_2 = -1
-meas tran rise_ba_2 when v(xdut.pa_2)=$&level rise=1 from=1.25u to=1.52u
+meas tran rise_ba_2 when v(xdut.pa_2)=$&level rise=1 from=850n to=1.12u
 if rise_ba_2 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_2 does not rise through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pa_2 does not rise through 10 % of VDD from 850ns to 1.12us
 end
 let fall_ba_3 = -1
-meas tran fall_ba_3 when v(xdut.pb_3)=$&level fall=1 from=1.25u to=1.52u
+meas tran fall_ba_3 when v(xdut.pb_3)=$&level fall=1 from=850n to=1.12u
 if fall_ba_3 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_3 does not fall through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pb_3 does not fall through 10 % of VDD from 850ns to 1.12us
 end
 let rise_ba_3 = -1
-meas tran rise_ba_3 when v(xdut.pa_3)=$&level rise=1 from=1.25u to=1.52u
+meas tran rise_ba_3 when v(xdut.pa_3)=$&level rise=1 from=850n to=1.12u
 if rise_ba_3 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_3 does not rise through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pa_3 does not rise through 10 % of VDD from 850ns to 1.12us
 end
 let fall_ba_4 = -1
-meas tran fall_ba_4 when v(xdut.pb_4)=$&level fall=1 from=1.25u to=1.52u
+meas tran fall_ba_4 when v(xdut.pb_4)=$&level fall=1 from=850n to=1.12u
 if fall_ba_4 < 0
   let missing = missing + 1
-  echo phase check: xdut.pb_4 does not fall through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pb_4 does not fall through 10 % of VDD from 850ns to 1.12us
 end
 let rise_ba_4 = -1
-meas tran rise_ba_4 when v(xdut.pa_4)=$&level rise=1 from=1.25u to=1.52u
+meas tran rise_ba_4 when v(xdut.pa_4)=$&level rise=1 from=850n to=1.12u
 if rise_ba_4 < 0
   let missing = missing + 1
-  echo phase check: xdut.pa_4 does not rise through 10 % of VDD from 1.25us to 1.52us
+  echo phase check: xdut.pa_4 does not rise through 10 % of VDD from 850ns to 1.12us
 end
 
 * Take the least gap of each edge over the stages, the lowest stage on a tie, and the least of both edges

@@ -4,6 +4,9 @@
 * leakage being measured
 .options gmin={{ gmin | number }}
 
+* Keep reltol at ngspice's default for the operating point
+.options reltol={{ reltol | spice }}
+
 * Supply and count inputs, clock stopped low
 vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0

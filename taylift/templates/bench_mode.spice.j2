@@ -1,7 +1,7 @@
 {{ title }}
 
-* The default reltol of 1e-3, which holds a node to a few mV: the overstress check and the discharge times need no
-* more, and no figure here rests on a drift of 0.1 mV per cycle
+* Tighten reltol from the default 1e-3, at which the largest MOS voltage and the outputs after a change are off by
+* volts and tens of millivolts
 .options reltol={{ reltol | spice }}
 
 * Raise the operating point's Newton iteration limit from 100 to 1000, which the precharged pump needs
@@ -29,18 +29,13 @@ xdut vdd vss clk n1 n0 dis vout charge_pump
 
 {% include "bench_save.spice.j2" %}
 
-* Every run starts at N={{ count.stages }}: the count held in the latch by .ic, every pump node precharged at the
-* model's settled value at tt
-{% for node, value in latch %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
-{% for node, value in precharge %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
+* Every run starts at N={{ count.stages }}, held in the latch by .ic, with every pump node precharged
+{% include "bench_precharge.spice.j2" %}
 
 .control
 set num_threads=1
 set strict_errorhandling
+{% include "bench_state.control.j2" %}
 
 * Totals across runs are kept as control variables, because each run's vectors go with its plot
 set errors_text = 0
@@ -58,7 +53,8 @@ reset
 
 * Turn off the transient fallback of the operating point, which loses the .ic values
 optran 1 1 1 0 1u 0
-tran {{ step | spice }} {{ run.stop | spice }}
+tran {{ step | spice }} {{ run.stop | spice }} 0 {{ max_step | spice }}
+rusage tranpoints traniter trantime
 write stress_{{ run.name }}.raw
 let errors = $errors_text
 let vlimit = vecmax(v(vdd)) + {{ discharged_margin }}

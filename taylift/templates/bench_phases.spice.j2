@@ -13,19 +13,12 @@
 {% include "bench_save.spice.j2" %}
 {% endif %}
 
-* Set the count with .ic on the latch
-{% for node, value in latch %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
-
-* Precharge every node of the pump at the model's settled value at tt, so that each plate drives the load it has
-* while pumping
-{% for node, value in precharge %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
+* Every pump node is precharged, so that each plate drives the load it has while pumping
+{% include "bench_precharge.spice.j2" %}
 
 .control
 set num_threads=1
+{% include "bench_state.control.j2" %}
 
 * Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
 * so that no figure comes from a run that did not happen
@@ -34,6 +27,7 @@ set strict_errorhandling
 
 * Run through the clock's first fall and second rise, the edges after the first, and let the step grow between them
 tran {{ step | spice }} {{ stop | spice }} 0 {{ max_step | spice }}
+rusage tranpoints traniter trantime
 write stress.raw
 
 {% include "bench_count.spice.j2" %}

@@ -11,20 +11,25 @@
 
 {% include "bench_save.spice.j2" %}
 
-* Set the count with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
-* stopped until the detector reports them discharged
-{% for node, value in latch %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
+* The count is set with .ic on the latch, because a dis pulse would discharge the precharged taps and keep the clocks
+* stopped until the detector reports them discharged. Only the active stages are precharged, and the operating point
+* holds the bypassed taps at VDD. The settling loop removes what a stale state leaves.
+{% include "bench_precharge.spice.j2" %}
+{% if efficiency %}
 
-* Precharge every node of the active stages at the model's settled value at tt. One deck serves every corner, and the
-* settling loop removes the difference. The operating point holds the bypassed taps at VDD.
-{% for node, value in precharge %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
+* Count the charge drawn from vdd with a copy of its current into an ideal capacitor, which the simulator integrates
+* by the circuit's own method. A trapezoid over the saved supply power read 9 points high at reltol 1e-4 and tt with
+* the 100 ns step.
+fcount qcount 0 vvdd 1
+ccount qcount 0 {{ counter_farads | spice }}
+rcount qcount 0 1e18
+.ic v(qcount)=0
+.save v(qcount)
+{% endif %}
 
 .control
 set num_threads=1
+{% include "bench_state.control.j2" %}
 
 * Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
 * so that no figure comes from a run that did not happen
@@ -54,7 +59,9 @@ if count_errors eq 0
   echo cycles = $&cycles
 {% if efficiency %}
   echo efficiency = $&efficiency_percent
+  echo efficiency_integral = $&efficiency_integral
 {% endif %}
+{% include "bench_state_print.control.j2" %}
 else
   echo figures not printed: the latch or decoder left N={{ count.stages }}
 end

@@ -11,20 +11,14 @@
 
 {% include "bench_save.spice.j2" %}
 
-* Set the count with .ic on the latch for both runs
-{% for node, value in latch %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
-
-* Precharge every pump node at the model's settled value at tt for the settling run. The start-up run sets
-* precharge to 0 with alterparam and reset, so that it starts from every pump node at 0 V.
+* The count is held by .ic on the latch in both runs. The pump nodes are precharged for the settling run, and the
+* start-up run sets precharge to 0 with alterparam and reset, so that it starts from every pump node at 0 V.
 .param precharge=1
-{% for node, value in precharge %}
-.ic v({{ node }})={{ value }}
-{% endfor %}
+{% include "bench_precharge.spice.j2" %}
 
 .control
 set num_threads=1
+{% include "bench_state.control.j2" %}
 
 * Turn off the transient fallback of the operating point, which loses the .ic values, and exit on a failed analysis,
 * so that no figure comes from a run that did not happen
@@ -46,7 +40,8 @@ reset
 optran 1 1 1 0 1u 0
 option reltol={{ startup_reltol | spice }}
 stop when v({{ output }}) > $target_volts
-tran {{ step | spice }} {{ startup_stop | spice }}
+tran {{ step | spice }} {{ startup_stop | spice }} 0 {{ max_step | spice }}
+rusage tranpoints traniter trantime
 set startup_plot = $curplot
 echo progress: start-up run in $startup_plot
 

@@ -8,7 +8,8 @@ let margin = {{ margin }}
 let cycles = window + 1
 let mark = cycles * period + margin
 stop when time > $&mark
-tran {{ step | spice }} {{ stop | spice }}
+tran {{ step | spice }} {{ stop | spice }}{% if max_step %} 0 {{ max_step | spice }}{% endif %}
+
 
 * Compare cycle means a window apart, and stop once settled or at the cycle limit
 while cycles le limit
@@ -33,4 +34,5 @@ while cycles le limit
   stop when time > $&mark
   resume
 end
+rusage tranpoints traniter trantime
 

@@ -1,5 +1,6 @@
-* Hand-made charge_pump for the phases deck tests. Each plate is a pulse with 1 ns linear edges and a 1 us period,
-* whose levels, start and width the test sets with .param, and the first count latch node follows n1 times latch_level.
+* Hand-made charge_pump for the phases deck tests. Each plate is a pulse with 1 ns linear edges that repeats every
+* plate_period, whose levels, start and width the test sets with .param, and the first count latch node follows n1
+* times latch_level.
 .subckt phases_stage in out pa pb
 ra a in 1meg
 rb b out 1meg
@@ -7,8 +8,8 @@ rpa pa 0 1meg
 rpb pb 0 1meg
 .ends
 
-.subckt phases_plate plate vss initial=0 pulsed=1.2 start=0 width=0.5u
-vplate plate vss pulse({initial} {pulsed} {start} 1n 1n {width} 1u)
+.subckt phases_plate plate vss initial=0 pulsed=1.2 start=0 width=0.5u period={plate_period}
+vplate plate vss pulse({initial} {pulsed} {start} 1n 1n {width} {period})
 .ends
 
 .subckt charge_pump vdd vss clk n1 n0 dis vout

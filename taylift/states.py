@@ -1,0 +1,210 @@
+"""Stored settled states of the pump."""
+
+import argparse
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from taylift.errors import TayliftError
+from taylift.jsonfile import read_object
+from taylift.kits import Kit, SignoffCorner, find_kit
+from taylift.measure import DRIFT_LIMIT
+from taylift.netlist import write_text
+from taylift.ngspice import ERROR
+from taylift.report import report
+from taylift.spec import limits_path, read_spec
+
+# The settled decks whose runs hold a state, by stage count
+SETTLED_BENCHES = {"n4": 4, "n3": 3, "n2": 2, "n1": 1}
+LOG = "run.log"
+
+# Lines of a settled deck's log: "state: NODE VOLTS", the count and time of the sample, and the settling figures
+STATE_LINE = re.compile(r"state: (\S+) (\S+)\s*$")
+FIGURE_LINE = re.compile(r"(cycles|drift_uv) = (\S+)\s*$")
+
+# Two corners whose temperature and supply agree this closely cannot be told apart by a deck
+TEMP_TOLERANCE = 0.01
+VDD_TOLERANCE = 1e-6
+
+
+@dataclass(frozen=True)
+class CountState:
+    """The settled voltage of each precharged node at one stage count, with the run that gave it."""
+
+    stages: int
+    nodes: dict[str, float]
+    cycles: int
+    drift_uv: float
+    time_s: float
+    run: str
+
+
+@dataclass(frozen=True)
+class StoredState:
+    """The settled states of one kit and corner, with the corner's temperature and supply that the decks match."""
+
+    kit: str
+    corner: str
+    temp: float
+    vdd: float
+    counts: dict[int, CountState]
+    path: Path
+
+    def matches(self, other: "StoredState") -> bool:
+        return abs(self.temp - other.temp) < TEMP_TOLERANCE and abs(self.vdd - other.vdd) < VDD_TOLERANCE
+
+
+def state_folder(kit: Kit, design_root: Path = Path("design")) -> Path:
+    return Path(design_root) / kit.design_folder / "states"
+
+
+# Run logs
+def read_run(path: Path, stages: int) -> CountState:
+    """The state that a settled run printed, refused where the run stopped at its cycle limit unsettled."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise TayliftError(f"{path}: cannot read ({error.strerror})") from None
+    nodes: dict[str, float] = {}
+    figures: dict[str, float] = {}
+    for number, line in enumerate(lines, start=1):
+        if ERROR.search(line):
+            raise TayliftError(f"{path}:{number}: ngspice error '{line.strip()[:120]}', so the run gives no state")
+        match = STATE_LINE.fullmatch(line.strip()) or FIGURE_LINE.fullmatch(line.strip())
+        if not match:
+            if line.strip().startswith("state:"):
+                raise TayliftError(f"{path}:{number}: '{line.strip()[:120]}' is not 'state: NAME VOLTS'")
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise TayliftError(f"{path}:{number}: '{line.strip()}' does not end in one finite number")
+        target = figures if match.re is FIGURE_LINE else nodes
+        if match[1] in target:
+            raise TayliftError(f"{path}:{number}: {match[1]} is printed twice")
+        target[match[1]] = value
+
+    # Check the count, the settling and the sample time
+    for name in ("count", "time"):
+        if name not in nodes:
+            raise TayliftError(f"{path}: no 'state: {name}' line; the deck printed no state")
+    for name in ("cycles", "drift_uv"):
+        if name not in figures:
+            raise TayliftError(f"{path}: no {name} line; the run printed no settled figures")
+    if nodes.pop("count") != stages:
+        raise TayliftError(f"{path}: the state is of another stage count than N={stages}")
+    time_s = nodes.pop("time")
+    if not nodes:
+        raise TayliftError(f"{path}: the state holds no node")
+    if abs(figures["drift_uv"]) > DRIFT_LIMIT * 1e6:
+        raise TayliftError(f"{path}: the run stopped at {figures['drift_uv']:+.1f} uV per cycle after "
+                           f"{figures['cycles']:g} cycles, not settled, so it gives no state")
+    return CountState(stages, nodes, int(figures["cycles"]), figures["drift_uv"], time_s, str(path))
+
+
+def find_runs(root: Path, corner: str) -> dict[int, Path]:
+    """The run log of each settled bench at the corner under a folder of signoff sim outputs, one each."""
+    found: dict[int, Path] = {}
+    for bench, stages in SETTLED_BENCHES.items():
+        paths = sorted(Path(root).glob(f"**/spec/{bench}/{corner}/{LOG}"))
+        if len(paths) > 1:
+            raise TayliftError(f"{root}: {len(paths)} runs of {bench} at {corner} ({', '.join(map(str, paths))}), "
+                               "not one")
+        if paths:
+            found[stages] = paths[0]
+    return found
+
+
+# State files
+def state_text(kit: Kit, corner: SignoffCorner, counts: list[CountState], command: str) -> str:
+    data = {
+        "source": f"generated by {command} from the settled runs named below, do not edit",
+        "kit": kit.name,
+        "corner": corner.name,
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "counts": {str(state.stages): {"run": state.run, "cycles": state.cycles, "drift_uv": state.drift_uv,
+                                       "time_s": state.time_s, "nodes": state.nodes}
+                   for state in sorted(counts, key=lambda state: -state.stages)},
+    }
+    return json.dumps(data, indent=2) + "\n"
+
+
+def read_state(path: Path) -> StoredState:
+    data = read_object(path)
+    try:
+        counts = {}
+        for key, entry in data["counts"].items():
+            nodes = {str(node): float(volts) for node, volts in entry["nodes"].items()}
+            if not nodes or not all(math.isfinite(volts) for volts in nodes.values()):
+                raise ValueError(f"count {key} has no nodes or a value that is not finite")
+            counts[int(key)] = CountState(int(key), nodes, int(entry["cycles"]), float(entry["drift_uv"]),
+                                          float(entry["time_s"]), str(entry["run"]))
+        state = StoredState(str(data["kit"]), str(data["corner"]), float(data["temp"]), float(data["vdd"]), counts,
+                            Path(path))
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise TayliftError(f"{path}: not a stored state ({error})") from None
+    if not counts:
+        raise TayliftError(f"{path}: not a stored state (no count)")
+    if Path(path).stem != state.corner:
+        raise TayliftError(f"{path}: holds corner {state.corner}, not {Path(path).stem} as its name says")
+    return state
+
+
+def read_states(kit: Kit, design_root: Path = Path("design")) -> list[StoredState]:
+    """Every stored state of the kit, refused where two of them have the same temperature and supply."""
+    folder = state_folder(kit, design_root)
+    states = [read_state(path) for path in sorted(folder.glob("*.json"))] if folder.is_dir() else []
+    for state in states:
+        if state.kit != kit.name:
+            raise TayliftError(f"{state.path}: kit {state.kit}, not {kit.name}")
+    for index, state in enumerate(states):
+        for other in states[index + 1:]:
+            if state.matches(other):
+                raise TayliftError(f"{state.path} and {other.path}: corners {state.corner} and {other.corner} have "
+                                   f"the same temperature and supply, so a deck cannot tell their states apart")
+    return states
+
+
+def states_command(arguments: argparse.Namespace) -> int:
+    kit = find_kit(arguments.kit)
+    corners = read_spec(limits_path(kit)).corners
+    folder = arguments.output or state_folder(kit)
+    benches = arguments.benches.split(",")
+    unknown = [bench for bench in benches if bench not in SETTLED_BENCHES]
+    if unknown:
+        raise TayliftError(f"--benches: no settled bench {unknown[0]} (the settled benches are "
+                           f"{', '.join(SETTLED_BENCHES)})")
+    command = f"taylift states {arguments.kit} {arguments.runs}"
+
+    # Read every corner's runs before writing, so that a missing or unsettled run leaves every state file as it was
+    found = {}
+    for corner in corners:
+        runs = find_runs(arguments.runs, corner.name)
+        missing = [bench for bench in benches if SETTLED_BENCHES[bench] not in runs]
+        if missing:
+            raise TayliftError(f"{arguments.runs}: no run of {', '.join(missing)} at {corner.name}")
+        found[corner.name] = [read_run(runs[SETTLED_BENCHES[bench]], SETTLED_BENCHES[bench]) for bench in benches]
+    for corner in corners:
+        counts = found[corner.name]
+        path = write_text(Path(folder) / f"{corner.name}.json", state_text(kit, corner, counts, command))
+        for state in counts:
+            report(f"states: {corner.name} N={state.stages}: {len(state.nodes)} nodes after {state.cycles} cycles "
+                   f"({state.drift_uv:+.1f} uV per cycle) from {state.run}")
+        report(f"states: wrote {path}")
+    return 0
+
+
+def register(commands: argparse._SubParsersAction) -> None:
+    states = commands.add_parser("states", help="store the settled state of each corner from settled runs")
+    states.add_argument("kit", help="kit name or design folder")
+    states.add_argument("runs", type=Path, help="folder of signoff sim outputs of the settled benches "
+                        "(each holding spec/BENCH/CORNER/run.log)")
+    states.add_argument("--benches", default="n4,n1", help="comma-separated settled benches whose runs every sign-off "
+                        "corner must have (default n4,n1)")
+    states.add_argument("-o", "--output", type=Path, help="folder of the state files (default design/KIT/states)")
+    states.set_defaults(handler=states_command)
