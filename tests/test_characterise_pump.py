@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from taylift import characterise_pump
-from taylift.characterise_pump import (CONFIG, LIMITS, SIGNOFF_CONFIG, Case, Miss, document, limit_marks,
-                                       load_models, load_rows, plan, predict_at_load, read_outcome,
-                                       netlist_digest, run_fault, select, worst_miss)
+from taylift.characterise_pump import (CONFIG, LIMITS, SIGNOFF_CONFIG, Case, Difference, Miss, Outcome, document,
+                                       limit_marks, load_models, load_rows, plan, predict_at_load, read_outcome,
+                                       netlist_digest, reference_rows, run_fault, select, tolerance_verdicts,
+                                       worst_miss)
 from taylift.devices import read_devices
 from taylift.errors import TayliftError
 from taylift.pump_model import read_rise_fit
@@ -278,3 +279,141 @@ def test_cases_need_a_job(tmp_path: Path) -> None:
     with pytest.raises(TayliftError, match="--jobs 0: need 1 or more"):
         characterise_pump.run_cases([N4_SS_HOT], tmp_path / "config.toml", tmp_path, tmp_path / "work", 0)
     assert not (tmp_path / "n4").exists()
+
+
+# Tolerance study
+def test_difference_keeps_its_limit() -> None:
+    for figure, unit, loose, tight, expected in (
+            ("vout", "V", 5.00099, 5.0, True), ("vout", "V", 5.00101, 5.0, False),
+            ("vout", "V", 4.99901, 5.0, True), ("vout", "V", 4.99899, 5.0, False),
+            ("ripple_mv", "mV", 4.0 * 1.0198, 4.0, True), ("ripple_mv", "mV", 4.0 * 1.0202, 4.0, False),
+            ("ripple_mv", "mV", 4.0 * 0.9802, 4.0, True), ("ripple_mv", "mV", 4.0 * 0.9798, 4.0, False),
+            ("errors", "", 0.0, 0.0, True), ("errors", "", 1.0, 0.0, False), ("errors", "", 0.0, 1.0, False),
+            ("drift_uv", "uV", 97.6, 12.0, None), ("drift_uv", "uV", None, 12.0, None),
+            ("vout", "V", None, 5.0, False), ("vout", "V", 5.0, None, False), ("vout", "V", None, None, False),
+            ("ripple_mv", "mV", 0.0, 0.0, False), ("ripple_mv", "mV", 0.01, 0.0, False)):
+        item = Difference("n4", "tt", figure, unit, loose, tight)
+        print(f"{figure} {loose} against {tight}: {item.within}")
+        assert item.within is expected
+
+
+def test_bench_within_every_limit_may_run_loose() -> None:
+    differences = [Difference("n4", corner, figure, unit, loose, tight)
+                   for corner in ("tt", "ss_cold", "ff_hot")
+                   for figure, unit, loose, tight in (("vout", "V", 5.6305, 5.6300), ("efficiency", "%", 80.4, 80.2),
+                                                      ("drift_uv", "uV", 90.0, 20.0))]
+    verdicts = tolerance_verdicts(differences)
+    print(verdicts)
+    assert verdicts["n4"] == (True, "6 figures within their limits")
+
+
+def test_one_figure_past_forbids_its_bench() -> None:
+    differences = [Difference("n1", "tt", "vout", "V", 1.9, 1.9),
+                   Difference("n1", "ss_cold", "vout", "V", 1.90101, 1.9),
+                   Difference("n1", "ff_hot", "ripple_mv", "mV", 3.0, 3.0)]
+    allowed, reason = tolerance_verdicts(differences)["n1"]
+    print(reason)
+    assert not allowed
+    assert reason.startswith("vout at ss_cold moves +0.00101 V (limit 0.001 V)")
+    assert reason.endswith("1 figures past")
+
+
+def test_two_figures_past_are_counted_in_both_orders() -> None:
+    tt = Difference("startup", "tt", "rise_us", "us", 103.0, 100.0)
+    ff_hot = Difference("startup", "ff_hot", "vmax_v", "V", 1.64, 1.62)
+    inside = Difference("startup", "ss_cold", "rise_us", "us", 150.0, 150.0)
+    for differences in ([tt, inside, ff_hot], [ff_hot, inside, tt]):
+        allowed, reason = tolerance_verdicts(differences)["startup"]
+        print(f"{[item.corner for item in differences]}: {reason}")
+        first = differences[0]
+        assert not allowed and reason.endswith(", 2 figures past")
+        assert reason.startswith(f"{first.figure} at {first.corner} moves")
+
+
+def test_bench_without_a_judged_figure_is_not_allowed() -> None:
+    differences = [Difference("idle", corner, "ivdd_n4_na", "nA", 2.0, 1.0) for corner in ("tt", "ss_cold", "ff_hot")]
+    verdicts = tolerance_verdicts(differences)
+    print(verdicts)
+    assert verdicts["idle"] == (False, "no figure with a limit")
+    assert verdicts["phases"] == (False, "no figure with a limit")
+
+
+def reading(tolerance: str, efficiency: float | None, integral: float | None) -> Outcome:
+    """An n4 run at tt at one reltol with its two efficiency readings."""
+    values = {name: value for name, value in (("efficiency", efficiency), ("efficiency_integral", integral))
+              if value is not None}
+    group = "reference" if tolerance == "1u" else "tolerance"
+    return Outcome(Case(group, f"n4_tol_{tolerance}", "tt"), values, {}, None, "0123456789", 10.0)
+
+
+def test_closer_reading_in_both_orders() -> None:
+    reference = reading("1u", 80.0, 80.6)
+    for loose, tight, closer, counted, integral in (
+            ((80.3, 80.1), (79.95, 80.2), "integral", 0.3, 0.2),
+            ((80.05, 79.8), (80.1, 80.02), "counted", 0.1, 0.2)):
+        runs = {"1m": reading("1m", *loose), "100u": reading("100u", *tight), "1u": reference}
+        rows, sentence = reference_rows(runs)
+        print(sentence)
+        assert f"so the {closer} reading is the closer" in sentence
+        assert f"by at most {counted:.3f} points and the integral by at most {integral:.3f} points" in sentence
+        assert [row[0] for row in rows] == ["0.001", "0.0001", "1e-06"]
+    assert rows[0][2:] == ["80.050", "+0.050", "79.800", "-0.200"]
+
+
+def test_missing_run_or_reading_leaves_the_comparison_incomplete() -> None:
+    incomplete = "The comparison is incomplete: a run or a reading is missing."
+    whole = {"1m": reading("1m", 80.3, 80.1), "100u": reading("100u", 80.1, 80.0), "1u": reading("1u", 80.0, 80.6)}
+    for left_out, runs in (("reference run", {key: whole[key] for key in ("1m", "100u")}),
+                           ("1e-4 run", {key: whole[key] for key in ("1m", "1u")}),
+                           ("reference reading", whole | {"1u": reading("1u", None, 80.6)}),
+                           ("counted reading", whole | {"1m": reading("1m", None, 80.1)}),
+                           ("integral reading", whole | {"100u": reading("100u", 80.1, None)})):
+        rows, sentence = reference_rows(runs)
+        print(f"without the {left_out}: {sentence}")
+        assert sentence == incomplete
+    assert reference_rows(whole)[1] != incomplete
+
+
+def test_plan_holds_the_tolerance_study() -> None:
+    cases = plan(ROOT / CONFIG, ROOT / SIGNOFF_CONFIG, ROOT / LIMITS)
+    study = [case.folder for case in cases if case.group == "tolerance"]
+    print(f"{len(study)} tolerance cases: {', '.join(study)}")
+    expected = {f"{bench}_tol_{tolerance}/{corner}{'_temp_27' if bench == 'idle' else ''}"
+                for bench in ("startup", "mode", "n4", "n1", "phases", "idle")
+                for corner in ("tt", "ss_cold", "ff_hot") for tolerance in ("1m", "100u")}
+    assert len(study) == len(set(study)) == 36 and set(study) == expected
+    assert all(case.temp == 27.0 for case in cases if case.group == "tolerance" and case.bench.startswith("idle"))
+    assert [case.folder for case in cases if case.group == "reference"] == ["n4_tol_1u/tt"]
+    assert [case.folder for case in cases if case.group == "stale"] == ["n4_stale/ss_cold", "n4/ss_cold"]
+
+
+def test_base_bench_strips_the_study_suffixes() -> None:
+    for bench, base in (("n4_tol_1m", "n4"), ("idle_tol_100u", "idle"), ("n4_tol_1u", "n4"), ("n4_stale", "n4"),
+                        ("n1_load_3u", "n1"), ("mode_settled", "mode_settled"), ("startup", "startup")):
+        print(f"{bench}: {Case('tolerance', bench, 'tt').base_bench}")
+        assert Case("tolerance", bench, "tt").base_bench == base
+
+
+def test_page_without_runs_holds_the_study(tmp_path: Path, spec) -> None:
+    planned = [case for case in plan(ROOT / CONFIG, ROOT / SIGNOFF_CONFIG, ROOT / LIMITS)
+               if case.group in ("tolerance", "reference", "stale")]
+    for cases in ([], planned):
+        text, summary = document(cases, tmp_path, spec, {}, "runs")
+        flat = " ".join(text.split())
+        print(f"{len(cases)} cases: {[line for line in summary if line.startswith(('tolerance', 'reference'))]}")
+        for title in ("Tolerance study", "Efficiency reading against a tight tolerance", "A stale stored state"):
+            assert f"\n{title}\n{'-' * len(title)}\n" in text
+        assert "The comparison is incomplete: a run or a reading is missing." in flat
+        assert "reference: The comparison is incomplete: a run or a reading is missing." in summary
+        assert sum("may not run at 1e-3" in line for line in summary) == 6
+
+
+def test_tolerance_runs_are_read_as_their_bench(tmp_path: Path, spec) -> None:
+    loose, tight = Case("tolerance", "n4_tol_1m", "tt"), Case("tolerance", "n4_tol_100u", "tt")
+    keep_run(tmp_path, loose, settled_log(tmp_path, 5.632, 80.2454))
+    keep_run(tmp_path, tight, settled_log(tmp_path, 5.630, 80.2454))
+    text, summary = document([loose, tight], tmp_path, spec, {}, "runs")
+    said = next(line for line in summary if line.startswith("tolerance: n4 "))
+    print(said)
+    assert said.startswith("tolerance: n4 may not run at 1e-3: vout at tt moves +0.002 V (limit 0.001 V)")
+    assert "``n4_tol_1m/tt``" in text
