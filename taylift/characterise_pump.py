@@ -639,7 +639,9 @@ def limit_text(figure: str, unit: str) -> str:
     if figure not in TOLERANCE_LIMITS:
         return "none"
     kind, limit = TOLERANCE_LIMITS[figure]
-    return f"{100 * limit:g} %" if kind == RELATIVE else f"{limit:g} {unit}".strip()
+    if kind == RELATIVE:
+        return f"{100 * limit:g} %"
+    return "none moves" if limit == 0 else f"{limit:g} {unit}".strip()
 
 
 def tolerance_differences(outcomes: list[Outcome]) -> list[Difference]:
@@ -657,7 +659,7 @@ def tolerance_differences(outcomes: list[Outcome]) -> list[Difference]:
 
 
 def tolerance_verdicts(differences: list[Difference]) -> dict[str, tuple[bool, str]]:
-    """Whether each bench may run at 1e-3, with the figure that forbids it or the closest call."""
+    """Whether each bench may run at 1e-3, with the first figure that forbids it in table order."""
     verdicts = {}
     for bench in TOLERANCE_BENCHES:
         judged = [item for item in differences if item.bench == bench and item.within is not None]
@@ -666,9 +668,11 @@ def tolerance_verdicts(differences: list[Difference]) -> dict[str, tuple[bool, s
             verdicts[bench] = (False, "no figure with a limit")
         elif failing:
             first = failing[0]
-            change = "missing" if first.difference is None else f"{first.difference:+.4g} {first.unit}".strip()
-            verdicts[bench] = (False, f"{first.figure} at {first.corner} moves {change} (limit "
-                                      f"{limit_text(first.figure, first.unit)}), {len(failing)} figures past")
+            change = ("is missing from a run" if first.difference is None else
+                      f"moves {first.difference:+.4g} {first.unit}".rstrip())
+            count = "1 figure" if len(failing) == 1 else f"{len(failing)} figures"
+            verdicts[bench] = (False, f"{first.figure} at {first.corner} {change} (limit "
+                                      f"{limit_text(first.figure, first.unit)}), {count} past")
         else:
             verdicts[bench] = (True, f"{len(judged)} figures within their limits")
     return verdicts
@@ -705,9 +709,12 @@ def reference_rows(runs: dict[str, Outcome]) -> tuple[list[list[str]], str]:
             len(misses.get("efficiency_integral", [])) != len(TOLERANCES):
         return rows, "The comparison is incomplete: a run or a reading is missing."
     counted, integral = max(misses["efficiency"]), max(misses["efficiency_integral"])
-    better = "counted" if counted < integral else "integral"
+    if counted == integral:
+        verdict = "so both readings are equally close"
+    else:
+        verdict = f"so the {'counted' if counted < integral else 'integral'} reading is the closer"
     return rows, (f"At reltol 1e-3 and 1e-4 the counted reading misses the reference by at most {counted:.3f} points "
-                  f"and the integral by at most {integral:.3f} points, so the {better} reading is the closer.")
+                  f"and the integral by at most {integral:.3f} points, {verdict}.")
 
 
 def netlist_note(outcomes: list[Outcome]) -> str:
@@ -790,13 +797,17 @@ def document(cases: list[Case], root: Path, spec: Specification, models: dict[st
                        "errors not at all. Figures without a limit are shown for their size.")
     lines += rst_table(["bench", "corner", "figure", "unit", "reltol 1e-3", "reltol 1e-4", "difference", "limit",
                         "verdict"], tolerance_rows(differences), [8, 8, 18, 4, 10, 10, 10, 8, 8])
-    cost = {}
+    cost: dict[tuple[str, str], list[float | None]] = {}
     for outcome in by_group["tolerance"]:
         tolerance = outcome.case.bench.rsplit("_tol_", 1)[1]
-        cost.setdefault((outcome.case.base_bench, tolerance), 0.0)
-        cost[(outcome.case.base_bench, tolerance)] += outcome.minutes or 0.0
+        cost.setdefault((outcome.case.base_bench, tolerance), []).append(outcome.minutes)
+
+    def minutes(bench: str, tolerance: str) -> str:
+        taken = cost.get((bench, tolerance), [])
+        return "no run" if not taken or None in taken else f"{sum(taken):.1f}"
+
     verdict_rows = [[f"``{bench}``", "yes" if allowed else "no", reason,
-                     *(f"{cost.get((bench, tolerance), 0.0):.1f}" for tolerance, _ in TOLERANCES)]
+                     *(minutes(bench, tolerance) for tolerance, _ in TOLERANCES)]
                     for bench, (allowed, reason) in verdicts.items()]
     lines += rst_table(["bench", "1e-3 allowed", "reason", "minutes at 1e-3", "minutes at 1e-4"], verdict_rows,
                        [10, 8, 50, 8, 8])
@@ -819,8 +830,7 @@ def document(cases: list[Case], root: Path, spec: Specification, models: dict[st
 
     lines += [GROUPS["stale"], "-" * len(GROUPS["stale"]), ""]
     lines += paragraph(f"The ``n4`` bench runs at {STALE_CORNER} from the state stored for tt (``{STALE_BENCH}``), "
-                       "beside the sign-off deck from its own state. The settling rule is the same, so the figures "
-                       "must agree within it and only the cycles may grow.")
+                       "beside the sign-off deck from its own state, with the same settling rule.")
     rows, _ = figure_rows(by_group["stale"], spec)
     lines += rst_table(["run", "figure", "value", "unit", "past a limit", "commit"], rows, [20, 14, 22, 6, 22, 16])
 

@@ -315,7 +315,7 @@ def test_one_figure_past_forbids_its_bench() -> None:
     print(reason)
     assert not allowed
     assert reason.startswith("vout at ss_cold moves +0.00101 V (limit 0.001 V)")
-    assert reason.endswith("1 figures past")
+    assert reason.endswith("1 figure past")
 
 
 def test_two_figures_past_are_counted_in_both_orders() -> None:
@@ -358,6 +358,13 @@ def test_closer_reading_in_both_orders() -> None:
         assert f"by at most {counted:.3f} points and the integral by at most {integral:.3f} points" in sentence
         assert [row[0] for row in rows] == ["0.001", "0.0001", "1e-06"]
     assert rows[0][2:] == ["80.050", "+0.050", "79.800", "-0.200"]
+
+
+def test_equal_misses_name_no_closer_reading() -> None:
+    runs = {"1m": reading("1m", 80.25, 79.75), "100u": reading("100u", 80.0, 80.0), "1u": reading("1u", 80.0, 80.6)}
+    _, sentence = reference_rows(runs)
+    print(sentence)
+    assert sentence.endswith("so both readings are equally close.")
 
 
 def test_missing_run_or_reading_leaves_the_comparison_incomplete() -> None:
