@@ -54,9 +54,9 @@ def test_unprinted_figure_keeps_the_deck_reason(cases: Path, tmp_path: Path) -> 
 
 
 @pytest.mark.parametrize("extra, post, places", [
-    ("vmax_v = 1.6\n", True, "(run.log:18, post.log:1)"),
-    ("vout = 5.63022\n", True, "(run.log:12, run.log:18)"),
-    ("VOUT = 5.7 from= 1e-05 to= 2e-05\n", False, "(run.log:12, run.log:18)"),
+    ("vmax_v = 1.6\n", True, "(run.log:19, post.log:1)"),
+    ("vout = 5.63022\n", True, "(run.log:12, run.log:19)"),
+    ("VOUT = 5.7 from= 1e-05 to= 2e-05\n", False, "(run.log:12, run.log:19)"),
 ])
 def test_figure_printed_twice_fails(cases: Path, tmp_path: Path, extra: str, post: bool, places: str) -> None:
     log = run_folder(cases, tmp_path, post=post, extra=extra)
