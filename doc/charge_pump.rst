@@ -206,15 +206,18 @@ Simulated performance
 ---------------------
 
 The figures below come from the schematic at the three sign-off corners, from
-``signoff run signoff/pump_sky130.toml`` of commit 30a0b71 (run folders
-``build/signoff/pump_sky130/spec/BENCH/CORNER``), with the model's prediction
-from ``taylift compare-pump design/sky130/charge_pump.json --runs
-build/signoff/pump_sky130/spec`` on those runs. CI reruns the same benches,
-except ``n3`` and ``n2``, which no row names and which now run in
-characterisation only, to keep CI within 60 minutes on two cores.
-Every settled run stopped with a drift between 95 and 100 uV per cycle.
-The largest voltage across a MOS is printed by ``taylift stress`` after each
-run; in the ``idle`` runs it is VDD.
+``signoff run signoff/pump_sky130.toml`` in the CI run of commit b67aa5c on a
+clean clone (run folders ``build/signoff/pump_sky130/spec/BENCH/CORNER``),
+with the model's prediction from ``taylift compare-pump
+design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec`` on
+those runs. The N=3 and N=2 outputs come from the characterisation runs of
+commit cf98446 (``build/characterise/runs/n3`` and ``n2``), because CI leaves
+those benches out to end within 60 minutes on two cores. Every settled run of
+CI started from the stored settled state of its corner and stopped after 11 or
+12 cycles with a drift of 24 to 67 uV per cycle. The efficiency is read from
+the counted supply charge (see the page Sign-off). The largest voltage across
+a MOS is printed by ``taylift stress`` after each run; in the ``idle`` runs it
+is VDD.
 
 .. list-table::
    :header-rows: 1
@@ -226,35 +229,35 @@ run; in the ``idle`` runs it is VDD.
      - ``ff_hot``
    * - ``vout`` N=4 (V)
      - 5.630 / 5.631
-     - 5.593 / 5.590
+     - 5.588 / 5.590
      - 5.664 / 5.661
    * - ``vout`` N=3 (V)
      - 4.521 / 4.513
-     - 4.493 / 4.479
+     - 4.494 / 4.479
      - 4.546 / 4.535
    * - ``vout`` N=2 (V)
-     - 3.411 / 3.396
+     - 3.412 / 3.396
      - 3.392 / 3.369
      - 3.428 / 3.410
    * - ``vout`` N=1 (V)
      - 2.301 / 2.279
-     - 2.288 / 2.258
+     - 2.287 / 2.258
      - 2.309 / 2.285
    * - efficiency N=4 (%)
-     - 80.56 / 77.08
-     - 82.39 / 79.49
-     - 79.96 / 72.62
+     - 80.96 / 77.08
+     - 81.99 / 79.49
+     - 79.04 / 72.62
    * - ripple N=4 (mV)
-     - 4.66 / 4.57
-     - 3.80 / 3.49
-     - 5.34 / 6.02
+     - 4.67 / 4.57
+     - 3.81 / 3.49
+     - 5.35 / 6.02
    * - ripple N=1 (mV)
      - 4.79 / 4.57
-     - 4.06 / 3.49
-     - 5.42 / 6.02
+     - 4.14 / 3.49
+     - 5.48 / 6.02
    * - rise time (us)
-     - 129.0 / 125.9
-     - 199.5 / 184.7
+     - 128.6 / 125.9
+     - 198.5 / 184.7
      - 98.0 / 97.5
    * - idle N=4, 27 C (nA)
      - 0.0137 / 0.0062
@@ -265,21 +268,21 @@ run; in the ``idle`` runs it is VDD.
      - 0.0052 / 0.0013
      - 0.0511 / 0.0281
    * - largest voltage across a MOS, settled benches (V)
-     - 1.620
-     - 1.572
-     - 1.698
+     - 1.622
+     - 1.568
+     - 1.697
 
-The rise time at ``ss_cold`` meets its 200 us limit by only 0.46 us. The
-model's rise time is 8 % short of the simulation there, more than the 7.5 %
-margin the search held, so the next sizing pass must carry the whole pump's
-miss. The idle currents are two to four times the model's, all below 0.06 nA.
+The rise time at ``ss_cold`` meets its 200 us limit by 1.5 us. The model's
+rise time is 7.5 % short of the simulation there, which uses up the 7.5 %
+margin that the search held. The idle currents are two to four times the
+model's, all below 0.06 nA.
 
 Mode changes
 ------------
 
 The ``mode`` bench runs the count changes of the section Changing the stage
 count on the whole schematic, each from a charged N=4 (every node precharged
-at the model's settled values) into 1 uA. Each run writes its waveforms, and
+at the stored settled state of its corner) into 1 uA. Each run writes its waveforms, and
 ``taylift stress`` reads them after the deck and prints ``vmax_v``, the
 largest voltage between any two terminals (gate, drain, source, body) of any
 MOS over every run, which the row ``mode_overstress`` holds to the 1.95 V
@@ -305,11 +308,11 @@ project's row ``mode_sequence`` holds at 0:
    * - 4 to 1, then 1 to 4, ``n`` set before ``dis`` rises
      - 1.839
      - 1.876
-     - 1.753
+     - 1.731
    * - the same, ``n`` set 2 us before ``dis`` falls
      - 1.839
      - 1.876
-     - 1.753
+     - 1.731
    * - 4 to 3, ``n`` set before ``dis`` rises
      - 1.839
      - 1.876
@@ -325,46 +328,49 @@ project's row ``mode_sequence`` holds at 0:
    * - 4 to 1 into 200 pF with the 14 us pulse
      - 1.777
      - 1.819
-     - 1.701
+     - 1.699
    * - failed checks (``errors``)
      - 0
      - 0
      - 0
    * - discharge from N=4 into 100 pF / 200 pF (us)
      - 8.90 / 16.47
-     - 9.41 / 17.42
-     - 8.31 / 15.34
+     - 9.36 / 17.31
+     - 8.35 / 15.42
    * - vout or tap at the release, 1 us pulse / 200 pF (V)
-     - 1.527 / 1.532
-     - 1.553 / 1.572
-     - 1.419 / 1.425
+     - 1.539 / 1.536
+     - 1.555 / 1.574
+     - 1.422 / 1.425
 
-The figures come from ``signoff run signoff/pump_sky130.toml`` of commit
-30a0b71, run folders ``build/signoff/pump_sky130/spec/mode/CORNER``. The
+The figures come from ``signoff run signoff/pump_sky130.toml`` in the CI run
+of commit b67aa5c, run folders ``build/signoff/pump_sky130/spec/mode/CORNER``,
+at reltol 1e-4. At the bench's former 1e-3 the largest voltage at ``ff_hot``
+read 22 mV higher, 1.753 V, in the run of commit 2bab400. The
 largest voltage lies in the discharge, between the ladder gate ``h_4`` and
 plate node ``b`` of stage 4 (the lift PMOS, drain to gate), where the two
-diodes of the ladder gate set it; at ``ff_hot`` it lies in stage 4's NMOS
-pair as the pump restarts. In the 1 us and 200 pF runs the detector
-released the hold 0.33 V (tt), 0.37 V (``ss_cold``) and 0.22 V (``ff_hot``)
-above VDD; the margin to the 0.4 V that the hold must keep is 28 mV at
+diodes of the ladder gate set it, at every corner. In the 1 us and 200 pF runs
+the detector released the hold 0.34 V (tt), 0.37 V (``ss_cold``) and 0.23 V
+(``ff_hot``) above VDD; the margin to the 0.4 V that the hold must keep is 26 mV at
 ``ss_cold``, and the detector was not run under mismatch. The windows after
 each change are 10 us (20 us where the detector holds the pump past
 ``dis``), long enough to show the new count at work but not a settled
 output. The same bench with a 300 us window at tt (characterisation, run
-folder ``build/characterise/runs/mode_settled/tt``) settles at 2.301 V after
-4 to 1, 5.628 V after 1 to 4 (still 116 uV per cycle from settled) and
-4.524 V after 4 to 3, against 2.301, 5.630 and 4.521 V from the ``n1``,
-``n4`` and ``n3`` benches, with no failed check and at most 1.839 V on any
-MOS.
+folder ``build/characterise/runs/mode_settled/tt``, commit b67aa5c) settles
+at 2.301 V after 4 to 1, 5.629 V after 1 to 4 (still 118 uV per cycle from
+settled) and 4.523 V after 4 to 3, against 2.301, 5.630 and 4.521 V from the
+``n1``, ``n4`` and ``n3`` benches, with no failed check and at most 1.839 V on
+any MOS.
 
 Clock phases under mismatch
 ---------------------------
 
-The ``phases`` bench runs the whole pump at N=4, precharged, through the
-clock's first fall and its second rise, and prints ``gap_ns``, the least time
-over every stage from one plate falling through 10 % of VDD to the other
-rising through it. The row ``nonoverlap_mc`` runs it with 40 fixed-seed
-mismatch samples at tt (``MC_MM_SWITCH=1``, seeds 1 to 40).
+The ``phases`` bench runs the whole pump at N=4 from the stored settled state
+of its corner through the clock's first fall and its second rise, and prints
+``gap_ns``, the least time over every stage from one plate falling through
+10 % of VDD to the other rising through it. The clock first rises 100 ns after
+the start, and the run stops 20 ns after the second rise. The row
+``nonoverlap_mc`` runs it with 40 fixed-seed mismatch samples at tt
+(``MC_MM_SWITCH=1``, seeds 1 to 40).
 
 .. list-table::
    :header-rows: 1
@@ -372,25 +378,26 @@ mismatch samples at tt (``MC_MM_SWITCH=1``, seeds 1 to 40).
 
    * - run
      - gap at the plates
-   * - 40 mismatch samples at tt, commit 30a0b71
+   * - 40 mismatch samples at tt, CI run of commit b67aa5c
      - least 1.111 ns (sample 38), mean 1.440 ns, standard deviation
-       0.127 ns; every least gap is plate a falling and b rising, at stage 4
+       0.129 ns; every least gap is plate a falling and b rising, at stage 4
    * - nominal, tt
-     - 1.426 ns (a falls, b rises) and 1.848 ns (b falls, a rises), stage 4
+     - 1.426 ns (a falls, b rises) and 1.852 ns (b falls, a rises), stage 4
    * - nominal, ``ss_cold``
-     - 2.916 ns and 3.833 ns
+     - 2.928 ns and 3.830 ns
    * - nominal, ``ff_hot``
-     - 0.851 ns and 1.137 ns
+     - 0.850 ns and 1.137 ns
 
 The nominal runs are ``signoff sim signoff/pump_sky130.toml phases
---schematic --samples 0`` on commit 30a0b71. At ``ff_hot`` the gap is under
-1 ns even without mismatch; the specification holds the row at tt only, so
-sign-off does not judge it there, and it is listed as a miss. On an earlier
-netlist with the same clock path, the bench's gap at tt agreed with a
-reading of the same run's waveforms by the pump study's own gap measurement
-within 1 ps (1.4270 against 1.4263 ns). A sample takes 12 to
-17 s of one core, against the 5 s that the plan budgeted, because loading
-the models and expanding the netlist take about 7 s of it.
+--samples 0`` on commit b67aa5c. At ``ff_hot`` the gap is under 1 ns even
+without mismatch; the specification holds the row at tt only, so sign-off
+does not judge it there, and it is listed as a miss. The first rise is not
+measured: even from the stored state its b-a gap at stage 4 came out 9 ps
+(tt) to 51 ps (``ss_cold``) wider than at the second rise. On an earlier
+netlist with the same clock path, the bench's gap at tt agreed with a reading
+of the same run's waveforms by the pump study's own gap measurement within
+1 ps (1.4270 against 1.4263 ns). A sample takes about 6 s of one core, most of
+it loading the models and expanding the netlist.
 
 Characterisation
 ----------------
@@ -403,21 +410,26 @@ window at tt for the settled output after each change, and a load sweep of
 pump characterisation holds every figure with the run that made it; it is
 written by ``taylift characterise-pump --table``. Its findings:
 
+The figures below are those of the runs of commits cf98446 and b67aa5c,
+from the stored states where the corner has one and from the model's values
+at the other corners.
+
 - At ss 125 C and ff -40 C every row holds on the schematic. The closest is
   the mode bench's largest MOS voltage at ff -40 C, 1.906 V against the
   1.95 V rating.
-- At the crossing of ss, -40 C and VDD 1.08 V the N=1 output is 1.884 V,
+- At the crossing of ss, -40 C and VDD 1.08 V the N=1 output is 1.885 V,
   under the 1.9 V of ``vout_n1``. The specification gives no supply range
   and sign-off runs at 1.2 V, so this is a listed miss, not a row; it marks
   the supply's lower edge for N=1 at about 1.1 V.
 - At 10 uA, ten times the specified load, the pump collapses in simulation:
   at N=4 the output falls below 0 V, and at N=1 the bypassed taps swing
   below VDD. The model predicts 2.47 V and 1.29 V there. An N=4 run at
-  10 uA on the netlist before this release's mode-change fixes settled at
-  the same -1.46 V. The collapse was not analysed further and is a listed
-  miss. From 0.1 to 3 uA the outputs
-  lie within 3 % of the model; the model's efficiency is 26 % low at 0.1 uA
-  and 14 % low at 0.3 uA, where the logic's switching dominates.
+  10 uA on the netlist before the mode-change fixes settled at the same
+  -1.46 V. The collapse was not analysed further and is a listed miss. From
+  0.1 to 3 uA the outputs lie within 3 % of the model. The simulated
+  efficiency, read from the counted supply charge, is 22 % above the model's
+  at 0.1 uA and 13 % above at 0.3 uA, where the logic's switching
+  dominates.
 
 Edges, gap and idle current
 ---------------------------

@@ -153,7 +153,12 @@ Findings
        ``mode`` and ``phases`` benches added, the CI run of commit 30a0b71
        took 55 min 14 s (``signoff run`` on ``pump_sky130`` 49 min 1 s), too
        close to 60 minutes, so the ``n3`` and ``n2`` benches, which no row
-       names, moved to characterisation.
+       names, moved to characterisation. With the stored settled states, the
+       100 ns time step and the ``mode`` bench at reltol 1e-4 (page
+       Sign-off), the CI run of commit b67aa5c took 19 min 22 s on two cores
+       on a machine about 2.4 times faster than CI run 13's, of which
+       ``signoff run`` on ``pump_sky130`` took 14 min 21 s (25.5 CPU-minutes
+       of benches against 30.5 for commit 2bab400 on the same machine).
    * - R7
      - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
        stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one
@@ -191,8 +196,8 @@ Findings
        output row is therefore expected to miss.
      - A specified fault catch is expected to miss.
      - No change to the design. The entry stays, and its miss is listed with
-       this reasoning. The same fault is also entered against ``lvs`` and
-       ``rise_time``, which are expected to catch it.
+       this reasoning. The same fault is also entered against ``lvs``, which
+       is expected to catch it. Its ``rise_time`` entry was dropped (U2).
      - Fault entries. Not built yet.
 
 Second review
@@ -313,6 +318,66 @@ covers it and what that part has shown so far.
        at 0.55 V and the check caught it. At ``ss_cold`` with gmin at 1e-15 S
        the operating point was false (5.8 uA into the supply); gmin is now
        1e-14 S and the balance check refuses such a point.
+
+Fourth review
+-------------
+
+A fourth reader checked the plan's budgets, fault entries, stored states and
+release margins against the specification by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - case
+     - fix in the design
+     - status
+   * - U1
+     - With a lower cycle bound, the ``stage2_open`` fault's output falls
+       only by the load (7.8 mV a cycle into 128 pF) and stays above 3.8 V,
+       so the fault is not caught.
+     - Faulted runs keep the settling rule's limit of 300 cycles, and no
+       lower count decides a row.
+     - The limit is 300 cycles in every settled pump deck. The fault entries
+       wait for the pump layout; the projection on the page Sign-off counts
+       each faulted run at 300 cycles.
+   * - U2
+     - The planned cuts leave CI near 180 CPU-minutes with every block
+       present, and the ``rise_time`` entry of the quarter-size capacitor
+       adds three start-ups for a fault that LVS catches.
+     - The entry is dropped, every bench gets a measured budget, and the
+       excess is written down with the next cut.
+     - The entry is gone from the configuration and the pending list. The
+       page Sign-off holds the cost table, the budget of each bench, the
+       tolerance study and the projection, which is 151 CPU-minutes, 51 over
+       the plan's 100, with the next cuts named.
+   * - U3
+     - A precharge without the count latch and the hold flag can leave the
+       clocks stopped, or a ``dis`` pulse discharges the pump and every
+       settled run goes to 300 cycles.
+     - The stored state holds the latch, the hold flag and ``byp[3:1]``,
+       set with ``.ic``.
+     - Fixed. The states of the three sign-off corners hold ``lat_1``,
+       ``lat_0``, ``hold``, ``hold_b`` and ``byp[3:1]`` with the pump nodes,
+       and ``n4`` and ``n1`` settle from them in 11 or 12 cycles. The count
+       check of every deck still runs. The nets are not labelled in a top
+       cell yet, because the pump is not laid out.
+   * - U4
+     - A release at VDD + 0.4 V puts 1.72 V on ``mb_k`` at 1.32 V on SG13G2,
+       and the SKY130 mode bench scales to about 1.99 V at 1.25 V.
+     - The SG13G2 detector releases at 0.3 V over VDD or less, and the
+       datasheet's supply range is where characterisation finds every device
+       within its rating.
+     - Open: the SG13G2 pump is not built, and the mode bench has not run at
+       the top of a supply range.
+   * - U5
+     - A load limit from the stage gain against the PMOS threshold calls the
+       pump overloaded at ``ss_cold`` below its specified load.
+     - The maximum load comes from a criterion fitted to measured sweeps at
+       every corner, and the recovery runs for about 1000 cycles.
+     - Open: the load sweep runs at tt only, and no criterion or recovery
+       run exists yet.
 
 Findings of the mode bench
 --------------------------

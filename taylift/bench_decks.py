@@ -629,7 +629,8 @@ def stale_states(states: list[StoredState], pair: str) -> list[StoredState]:
     for name in (source, target):
         if name not in found:
             raise TayliftError(f"--stale {pair}: no stored state of {name or '(none)'} (has {', '.join(found)})")
-    stale = replace(found[target], counts=found[source].counts, path=found[source].path)
+    stale = replace(found[target], corner=f"{target} from {source}", counts=found[source].counts,
+                    path=found[source].path)
     return [stale if state.corner == target else state for state in states]
 
 

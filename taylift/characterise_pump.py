@@ -658,14 +658,15 @@ def tolerance_differences(outcomes: list[Outcome]) -> list[Difference]:
     return differences
 
 
-def tolerance_verdicts(differences: list[Difference]) -> dict[str, tuple[bool, str]]:
-    """Whether each bench may run at 1e-3, with the first figure that forbids it in table order."""
+def tolerance_verdicts(differences: list[Difference]) -> dict[str, tuple[bool | None, str]]:
+    """Whether each bench may run at 1e-3, with the first figure that forbids it in table order; None where no
+    figure of the bench has a limit, so the study does not judge it."""
     verdicts = {}
     for bench in TOLERANCE_BENCHES:
         judged = [item for item in differences if item.bench == bench and item.within is not None]
         failing = [item for item in judged if not item.within]
         if not judged:
-            verdicts[bench] = (False, "no figure with a limit")
+            verdicts[bench] = (None, "no figure with a limit")
         elif failing:
             first = failing[0]
             change = ("is missing from a run" if first.difference is None else
@@ -806,13 +807,14 @@ def document(cases: list[Case], root: Path, spec: Specification, models: dict[st
         taken = cost.get((bench, tolerance), [])
         return "no run" if not taken or None in taken else f"{sum(taken):.1f}"
 
-    verdict_rows = [[f"``{bench}``", "yes" if allowed else "no", reason,
+    verdict_rows = [[f"``{bench}``", {True: "yes", False: "no", None: "not judged"}[allowed], reason,
                      *(minutes(bench, tolerance) for tolerance, _ in TOLERANCES)]
                     for bench, (allowed, reason) in verdicts.items()]
     lines += rst_table(["bench", "1e-3 allowed", "reason", "minutes at 1e-3", "minutes at 1e-4"], verdict_rows,
                        [10, 8, 50, 8, 8])
     for bench, (allowed, reason) in verdicts.items():
-        summary.append(f"tolerance: {bench} {'may' if allowed else 'may not'} run at 1e-3: {reason}")
+        said = {True: "may run at 1e-3", False: "may not run at 1e-3", None: "is not judged"}[allowed]
+        summary.append(f"tolerance: {bench} {said}: {reason}")
 
     reference = {outcome.case.bench.rsplit("_tol_", 1)[1]: outcome
                  for outcome in [*by_group["reference"], *by_group["tolerance"]]

@@ -272,8 +272,8 @@ def test_stale_state_takes_another_corner(cases: Path, tmp_path: Path) -> None:
     stale = stale_states(states, "tt:ss_cold")
     print([(state.corner, state.temp, state.counts[4].nodes["vout"], state.path.name) for state in stale])
 
-    # ss_cold keeps its temperature and supply and takes tt's values; tt is left as it was
-    assert [state.corner for state in stale] == ["ss_cold", "tt"] and stale[1] == tt
+    # ss_cold keeps its temperature and supply, takes tt's values and says so; tt is left as it was
+    assert [state.corner for state in stale] == ["ss_cold from tt", "tt"] and stale[1] == tt
     assert (stale[0].temp, stale[0].vdd, stale[0].counts, stale[0].path) == (cold.temp, cold.vdd, tt.counts, tt.path)
     assert stale_states(states, "ss_cold:tt")[1].counts == cold.counts
 

@@ -334,8 +334,8 @@ def test_bench_without_a_judged_figure_is_not_allowed() -> None:
     differences = [Difference("idle", corner, "ivdd_n4_na", "nA", 2.0, 1.0) for corner in ("tt", "ss_cold", "ff_hot")]
     verdicts = tolerance_verdicts(differences)
     print(verdicts)
-    assert verdicts["idle"] == (False, "no figure with a limit")
-    assert verdicts["phases"] == (False, "no figure with a limit")
+    assert verdicts["idle"] == (None, "no figure with a limit")
+    assert verdicts["phases"] == (None, "no figure with a limit")
 
 
 def reading(tolerance: str, efficiency: float | None, integral: float | None) -> Outcome:
@@ -412,7 +412,8 @@ def test_page_without_runs_holds_the_study(tmp_path: Path, spec) -> None:
             assert f"\n{title}\n{'-' * len(title)}\n" in text
         assert "The comparison is incomplete: a run or a reading is missing." in flat
         assert "reference: The comparison is incomplete: a run or a reading is missing." in summary
-        assert sum("may not run at 1e-3" in line for line in summary) == 6
+        assert sum("may not run at 1e-3" in line for line in summary) == 5
+        assert "tolerance: idle is not judged: no figure with a limit" in summary
 
 
 def test_tolerance_runs_are_read_as_their_bench(tmp_path: Path, spec) -> None:

@@ -1,0 +1,459 @@
+Sign-off
+========
+
+Every block is judged by ``signoff run`` on its configuration under
+``signoff/``, and only a last line of ``SIGNOFF PASS`` signs a block off. CI
+runs the four configurations whole on two cores and must end within 60
+minutes, which is 120 CPU-minutes. The project holds itself to 100
+CPU-minutes with every block drawn and every fault built, so the pump benches
+are written to be cheap without dropping a row, a corner, a mismatch sample or
+a case of the ``mode`` bench. This page gives what the benches cost, how they
+are kept cheap, what each cut moves, and the projection for the whole of CI.
+
+Stored settled states
+---------------------
+
+Every deck of the SKY130 pump except ``idle`` starts from the settled state of
+its own corner. A state file ``design/sky130/states/CORNER.json`` holds, per
+stage count, the settled voltage of every node that a deck sets with ``.ic``:
+the count latch (``lat_1``, ``lat_0``), the hold latch (``hold``,
+``hold_b``), ``byp[3:1]`` and every node of the active stages (``out_k``,
+``a``, ``b``, ``g_k``, ``h_k``, ``c_k`` and ``vout``). The file is generated,
+and it names the runs it came from.
+
+A plain deck is not told its corner, since signoff writes only the models,
+``.temp``, the seed and ``vdd`` into it. Each deck therefore sets every
+``.ic`` through a parameter whose default is the model's settled value at tt
+(or the count's rail), and its control section compares ``$temp`` and the
+supply (``@vvdd[dc]``) with each stored state. Where one matches, the deck
+sets the parameters to that state with ``alterparam`` and resets before the
+first analysis, which costs one more expansion of the netlist. The three sign-off corners
+differ in temperature, so each finds its own state. ``taylift benches``
+refuses two states with the same temperature and supply, and a corner
+without a state runs from the model's values. The settling rule stays in
+every deck, so a stale state costs cycles and not accuracy.
+
+You refresh the states with ``make states``. It runs ``n4`` and ``n1`` at the
+three sign-off corners with ``signoff sim``, stores the node voltages that
+each run prints at its last time point (``taylift states``), and rewrites
+the decks. A settled deck stops a whole number of periods and 25 ns after a
+clock fall, so its last point is in the same clock phase as the start of a
+deck. ``taylift states`` refuses a run that stopped at its cycle limit
+unsettled, a run with an ngspice error and a state line it cannot read, and
+writes no file until it has read every corner.
+
+The states in the repository come from two passes of ``make states``. The
+first pass, from the model's values, took 15, 103 and 92 cycles for ``n4`` at
+tt, ``ss_cold`` and ``ff_hot``. The second, from the first pass's states,
+took 11, 12 and 11 cycles, and moved no node by more than 2.8 mV.
+
+The check of a stale state runs ``n4`` at ``ss_cold`` from the state stored
+for tt (``taylift benches --stale tt:ss_cold``, run ``n4_stale/ss_cold`` of
+the characterisation, commit b67aa5c) beside the sign-off deck from its own
+state (run ``n4/ss_cold``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - figure
+     - from tt's state
+     - from its own state
+     - difference
+   * - cycles
+     - 103
+     - 12
+     - 91 more
+   * - ``vout`` (V)
+     - 5.59322
+     - 5.58846
+     - +4.8 mV
+   * - ``ripple_mv``
+     - 3.814
+     - 3.806
+     - +0.2 %
+   * - ``efficiency`` (%)
+     - 82.07
+     - 81.99
+     - +0.07 point
+   * - ``drift_uv`` (per cycle)
+     - -98.1
+     - -23.7
+     -
+
+Ripple and efficiency agree, and the stale run costs seven times the time.
+The output is 4.8 mV higher, because the stale run approaches the settled
+value from above and the rule stops it as soon as the drift falls to 0.1 mV
+per cycle. With an output time constant of about 35 to 50 cycles, that rule
+leaves up to about 5 mV. The run from its own state starts within a few
+millivolts of the settled value and ends closer to it. The same effect put
+``vout_n4`` at ``ss_cold`` 4.7 mV higher in the runs before the states.
+
+Time step and tolerance
+-----------------------
+
+ngspice caps its time step at the print step unless it is told otherwise, so
+the decks' print step of 10 ns forced at least 100 time points into every
+1 us cycle, where the pump is quiet for most of the cycle. Every pump
+transient now runs with a largest step of 100 ns.
+
+The tolerance study runs every pump bench at reltol 1e-3 and at 1e-4 side by
+side at the three sign-off corners, from the stored states, with the 100 ns
+step. A bench may run at 1e-3 only where every figure moves less than 1 mV on
+the outputs, 2 % on ripple, rise time and discharge time, 0.5 point on
+efficiency, 10 mV on ``vmax_v`` and 20 ps on the gaps, and where the mode
+bench's ``errors`` do not move at all. The whole table is in the user guide,
+page Charge pump characterisation, section Tolerance study, from the runs of
+``make characterise-pump`` on commits cf98446 and b67aa5c. No bench passes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 20 20
+
+   * - bench
+     - first figure past its limit at 1e-3
+     - figures past
+     - runs at
+   * - ``startup``
+     - ``rise_us`` at tt: the start-up from 0 V stalled at 2.30 V for 300
+       cycles; 233.2 against 198.5 us at ``ss_cold``
+     - 6
+     - 1e-4
+   * - ``mode``
+     - ``down1_early_c2_vout`` at tt, +28.9 mV; ``vmax_v`` 3.36 against
+       1.84 V at tt
+     - 20
+     - 1e-4
+   * - ``n4``
+     - ``vmax_v`` at tt, +43 mV
+     - 3
+     - 1e-4
+   * - ``n1``
+     - ``ripple_mv`` at tt, +2.2 %
+     - 4
+     - 1e-4
+   * - ``phases``
+     - ``gap_ns`` at tt, -190 ps
+     - 12
+     - 5e-5
+   * - ``idle``
+     - no figure has a limit; at 1e-4 the operating point failed at tt and
+       ``ss_cold``, and at ``ff_hot`` it matched 1e-3 within 1 fA
+     - none judged
+     - 1e-3
+
+The ``mode`` bench therefore moves from 1e-3 to 1e-4. The ``phases`` bench
+keeps its 5e-5, at which its gap at tt stayed within 4 ps of 1e-5, and
+``idle`` keeps ngspice's default of 1e-3, now written into the deck. Note
+that the 1e-3 runs with the 100 ns step put up to 3.6 V on a MOS that never
+sees more than 1.9 V at 1e-4, so a loose tolerance there is no saving but a
+false overstress.
+
+The 100 ns step was checked on the ``mode`` bench at 1e-4 against a 10 ns
+step (the ``mode`` deck of commit 7546aee with its largest step set to 10 ns,
+``signoff sim`` at tt and ``ff_hot``). ``errors`` stayed
+0, ``vmax_v`` moved by 0.0 mV at tt and 1.6 mV at ``ff_hot``, and the outputs
+at the end of each change's 10 us window moved by up to 7.6 mV (the 1 us
+pulse at tt). Those outputs are taken while the pump is still rising, no row
+judges them, and the 100 ns step runs in 35 to 45 % less time.
+
+Efficiency reading
+------------------
+
+The efficiency of ``n4`` is now taken from the supply charge counted by a
+copy of the ``vvdd`` current into an ideal 1 nF capacitor in the testbench.
+The simulator integrates that capacitor with the circuit's own method, so the
+count follows the charge that the circuit draws at every accepted step. The
+former reading integrated the saved supply power with a trapezoid after the
+run, and that trapezoid does not follow the steps that ngspice takes after
+each clock edge. Both readings are printed (``efficiency`` and
+``efficiency_integral``), and the characterisation compares them at tt with a
+run at reltol 1e-6:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - reltol
+     - counted (%)
+     - miss (points)
+     - trapezoid (%)
+     - miss (points)
+   * - 1e-3
+     - 80.564
+     - -0.424
+     - 80.688
+     - -0.301
+   * - 1e-4
+     - 80.964
+     - -0.025
+     - 90.231
+     - +9.242
+   * - 1e-6 (reference)
+     - 80.989
+     -
+     - 80.989
+     -
+
+At the tolerances that the benches use the counted reading is the closer, by
+0.025 point at 1e-4 against 9.2 points for the trapezoid, whose error
+depends on where the steps fall. The two readings agree at 1e-6, which is
+about four times slower. The counted reading is the figure of the row
+``efficiency_n4``.
+
+Run cost
+--------
+
+``taylift costs FOLDER`` reads a ``signoff run`` folder and prints, per bench
+and corner, the wall time of each run (from its start to the end of its
+overstress check), the clock cycles it simulated (from its raw files) and
+ngspice's time points (the ``rusage`` lines of its log). The table below
+sums each bench for ``signoff run signoff/pump_sky130.toml`` under
+``taskset -c 0,1``, before this page's cuts (commit 2bab400, which CI run 13
+ran, in a clone of that commit) and after them (the CI run of commit
+b67aa5c on a clean clone with an empty HOME). Other ngspice runs used the
+machine's other cores during both runs, so neither is fully quiet, and a
+figure here compares only with one from the same machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 12 12 12 12
+
+   * - bench
+     - runs
+     - cycles before
+     - cycles after
+     - time points per cycle before
+     - after
+     - CPU-minutes before
+     - after
+   * - ``startup``
+     - 3
+     - 638
+     - 460
+     - 319
+     - 246
+     - 13.73
+     - 9.40
+   * - ``mode``
+     - 3
+     - 711
+     - 711
+     - 147
+     - 153
+     - 6.22
+     - 9.14
+   * - ``phases``
+     - 40
+     - 60
+     - 44
+     - 327
+     - 447
+     - 4.32
+     - 4.29
+   * - ``n4``
+     - 3
+     - 210
+     - 34
+     - 317
+     - 241
+     - 4.22
+     - 1.39
+   * - ``n1``
+     - 3
+     - 75
+     - 33
+     - 312
+     - 236
+     - 1.68
+     - 0.88
+   * - ``idle``
+     - 3
+     - 0
+     - 0
+     -
+     -
+     - 0.25
+     - 0.28
+   * - ``model``
+     - 3
+     - not read
+     - not read
+     -
+     -
+     - 0.11
+     - 0.11
+   * - all benches
+     - 58
+     -
+     -
+     -
+     -
+     - 30.52
+     - 25.48
+
+The whole ``signoff run`` took 16 min 28 s on two cores before (30.7
+CPU-minutes of user and system time) and 14 min 21 s after. The benches' cost
+fell by 5.0 CPU-minutes. ``n4``, ``n1`` and the settling part of ``startup``
+now settle in 11 or 12 cycles at every corner, against 15 to 103 before, and
+a ``phases`` sample simulates 1.1 us instead of 1.5 us. The ``mode`` bench
+costs 2.9 CPU-minutes more, because it now runs at reltol 1e-4 where it ran
+at 1e-3. The start-up from 0 V keeps its 100 to 210 cycles at 1e-4, and it
+and ``mode`` are now three quarters of the cost. A ``phases`` sample is still
+mostly model loading (about 5 s of its 6 s).
+
+The CI run of commit b67aa5c took 19 min 22 s on two cores: 2 min 33 s for
+``make test`` (758 tests), 2 min 15 s for ``make``, 14 min 21 s for ``signoff
+run`` on ``pump_sky130``, and 11 s for the other three configurations and the
+model comparison. CI run 13 took 45 min 9 s on the CI machine, with 39 min 11 s
+of ``signoff run`` on ``pump_sky130``, so that machine ran the same benches
+about 2.4 times slower than this one.
+
+Each bench has the budget below, in CPU-minutes on this machine, about 10 %
+over its measured cost; a bench that exceeds its budget after a change has to
+say why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - bench
+     - measured
+     - budget
+   * - ``startup``
+     - 9.40
+     - 10.5
+   * - ``mode``
+     - 9.14
+     - 10.0
+   * - ``phases`` (40 samples)
+     - 4.29
+     - 4.8
+   * - ``n4``
+     - 1.39
+     - 1.6
+   * - ``n1``
+     - 0.88
+     - 1.0
+   * - ``idle``
+     - 0.28
+     - 0.3
+   * - ``model``
+     - 0.11
+     - 0.2
+   * - ``pump_sky130`` on the schematic
+     - 25.48
+     - 28.4
+
+Figures against the runs before
+-------------------------------
+
+Every row's figure of the new run is within the tolerances of the study
+(1 mV, 2 %, 0.5 point, 10 mV, 20 ps) of the run of commit 2bab400, which are
+the figures of CI run 13, except the four below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 42
+
+   * - row, corner
+     - before
+     - after
+     - difference
+     - cause
+   * - ``vout_n4``, ``ss_cold`` (V)
+     - 5.5932
+     - 5.5885
+     - -4.7 mV
+     - The run before started from the tt values and stopped at 103 cycles,
+       approaching from above; see the stale-state check.
+   * - ``efficiency_n4``, tt (%)
+     - 80.56
+     - 80.96
+     - +0.40
+     - The trapezoid reading is replaced by the counted one, which is within
+       0.03 point of the reference at tt.
+   * - ``efficiency_n4``, ``ff_hot`` (%)
+     - 79.96
+     - 79.04
+     - -0.92
+     - The same change of reading.
+   * - ``mode_overstress``, ``ff_hot`` (V)
+     - 1.7526
+     - 1.7309
+     - -21.6 mV
+     - The ``mode`` bench runs at reltol 1e-4 in place of 1e-3; at 1e-4 a
+       10 ns step gives 1.7325 V.
+
+The other figures moved by at most: ``vout_n1`` 0.8 mV, ``ripple_n1`` 2.0 %
+(``ss_cold``, 4.060 to 4.141 mV), ``ripple_n4`` 0.3 %, ``rise_time`` 0.5 %
+(``ss_cold``, 199.54 to 198.52 us), ``efficiency_n4`` at ``ss_cold``
+0.39 point, ``nonoverlap_mc`` 0.2 ps on the least of the 40 samples (1.1110
+to 1.1108 ns), ``mode_overstress`` 0.1 mV at tt and ``ss_cold``. The leakage
+rows, ``mode_sequence`` and ``model_vout`` are unchanged. The outputs at the
+end of the ``mode`` bench's windows, which no row judges, moved by up to
+8.4 mV (the 1 us pulse at tt, 2.0425 to 2.0509 V).
+
+Projection
+----------
+
+The projection adds what is not built yet to the measured cost. Two ratios
+were measured for it with one ngspice thread on one core, on commit 2bab400:
+an SG13G2 four-stage chain costs 2.2 to 2.3 times a SKY130 one per cycle at
+reltol 1e-3 and 1e-4, with the same time points within 1 %, while SG13G2 loads
+its models in 0.1 to 0.3 s against about 5 s for SKY130, and the extracted
+SKY130 doubler stage costs 1.15 times its schematic per cycle (capacitance
+extraction). Of the 25.5 CPU-minutes of the SKY130 benches, about 4.8 are model
+loading (58 runs of about 5 s), and the other 20.7 are simulation. A faulted
+settled run is counted at the settling rule's 300 cycles where the fault
+drains the output, and at 150 cycles for the quarter-size stage 3 capacitor,
+whose output settles about 0.27 V lower than the stored state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - part
+     - basis
+     - CPU-minutes
+   * - ``make test`` and ``make``
+     - measured in the CI run of b67aa5c (tests on one core, the model
+       comparison on two)
+     - 7.1
+   * - ``pump_sky130``, extracted
+     - 4.8 + 20.7 x 1.15, and about 1 for the pump's DRC, LVS and extraction
+     - 29.6
+   * - ``pump_sky130`` faults
+     - ``stage2_open`` on ``vout_n4`` and ``vout_n1``: 2 x 3 runs of 300
+       cycles at about 1.27 s a cycle, the 1.1 s of the schematic's settled
+       runs times 1.15 (38.0); ``stage3_cap_quarter`` on
+       ``vout_n4``: 3 runs of 150 cycles (9.5); the two LVS entries and
+       ``mim_spacing`` (1.0)
+     - 48.5
+   * - ``pump_sg13g2``, extracted, with ``mim_spacing``
+     - 58 runs at 0.3 s of loading, 20.7 x 2.3 x 1.15 of simulation, and about
+       3 for KLayout's DRC, LVS, extraction and the fault
+     - 58.0
+   * - ``fuse_sky130``, ``fuse_sg13g2``
+     - the plan's budget, not measured
+     - 8.0
+   * - total
+     -
+     - 151.2
+
+The projection does not close: it is 51 CPU-minutes over the plan's 100 and
+31 over the 120 that 60 minutes on two cores allow. Its largest parts are the
+two ``stage2_open`` entries (38.0, each faulted run held to 300 cycles) and
+the SG13G2 pump (58.0, of which ``startup`` and ``mode`` are about 48). The
+next cuts, in order of their saving:
+
+1. The SG13G2 ``startup`` and ``mode`` benches at a tolerance between 1e-4
+   and 1e-3, measured against 1e-4 with this page's limits when the SG13G2
+   pump is built. At 1e-3 both benches fail the limits on SKY130, so the
+   saving is open.
+2. The ``stage2_open`` entry on ``vout_n1`` (19.0), whose fault the entries on
+   ``vout_n4`` and LVS already catch, as the ``rise_time`` entry of the
+   quarter-size capacitor was dropped because LVS catches it. This is a
+   change of the plan's fault table and is not made here.
+3. The SKY130 ``startup`` bench's start-up run, which is 80 % of that bench,
+   at an intermediate tolerance measured the same way.

@@ -91,7 +91,7 @@ signoff run signoff/fuse_sky130.toml
 signoff run signoff/fuse_sg13g2.toml
 ```
 
-The SKY130 configuration names the whole pump `charge_pump` with its schematic, `design/sky130/charge_pump.spice`, and runs its decks `benches/sky130/n4.sp`, `n1.sp`, `startup.sp`, `idle.sp` and `mode.sp` at every corner, and `phases.sp` with 40 mismatch samples at tt. The decks `n3.sp` and `n2.sp`, which no row names, run in characterisation only (`make characterise-pump`, configuration `characterise/pump_sky130.toml`), because CI must end within 60 minutes on two cores. After each run, `taylift stress` reads the raw files that the deck wrote and prints `vmax_v`, the largest voltage between two terminals of any MOS of the pump, which the row `mode_overstress` judges on the mode bench. Until the pump is drawn, each row is judged on the schematic as ROW/schematic and the row itself stays on the pending list. Every pump deck starts from the stored settled state of its corner (`design/sky130/states/CORNER.json`), the count latch, the hold latch and `byp[3:1]` included, or from the model's values where no state is stored. A deck is not told its corner, so it finds the state whose temperature and supply match its own and sets its `.ic` parameters to it with `alterparam` before the first analysis. The settling rule stays in every deck, so a stale state costs only cycles. `make states` runs `n4` and `n1` at each sign-off corner with `signoff sim`, stores their settled nodes with `taylift states` and rewrites the decks. `make benches` writes the decks from the sizes, the stored states and the netlist with `taylift benches`, and `make compare-pump` prints the model's prediction for the whole pump beside the figures of the last `signoff run` (N=4 and N=1; `taylift compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec build/characterise/runs --stages 4,3,2,1` adds N=3 and N=2 from the characterisation runs). The figures of the schematic are in the user guide, page Charge pump, section Simulated performance.
+The SKY130 configuration names the whole pump `charge_pump` with its schematic, `design/sky130/charge_pump.spice`, and runs its decks `benches/sky130/n4.sp`, `n1.sp`, `startup.sp`, `idle.sp` and `mode.sp` at every corner, and `phases.sp` with 40 mismatch samples at tt. The decks `n3.sp` and `n2.sp`, which no row names, run in characterisation only (`make characterise-pump`, configuration `characterise/pump_sky130.toml`), because CI must end within 60 minutes on two cores. After each run, `taylift stress` reads the raw files that the deck wrote and prints `vmax_v`, the largest voltage between two terminals of any MOS of the pump, which the row `mode_overstress` judges on the mode bench. Until the pump is drawn, each row is judged on the schematic as ROW/schematic and the row itself stays on the pending list. Every pump deck starts from the stored settled state of its corner (`design/sky130/states/CORNER.json`), the count latch, the hold latch and `byp[3:1]` included, or from the model's values where no state is stored. A deck is not told its corner, so it finds the state whose temperature and supply match its own and sets its `.ic` parameters to it with `alterparam` before the first analysis. The settling rule stays in every deck, so a stale state costs only cycles. `make states` runs `n4` and `n1` at each sign-off corner with `signoff sim`, stores their settled nodes with `taylift states` and rewrites the decks. `make benches` writes the decks from the sizes, the stored states and the netlist with `taylift benches`, and `make compare-pump` prints the model's prediction for the whole pump beside the figures of the last `signoff run` (N=4 and N=1; `taylift compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec build/characterise/runs --stages 4,3,2,1` adds N=3 and N=2 from the characterisation runs). The figures of the schematic are in the user guide, page Charge pump, section Simulated performance. What each bench costs, the tolerance and time step of each bench and why, and the projection of CI's time with every block present are on the page Sign-off (`doc/sign-off.rst`); `taylift costs build/signoff/pump_sky130` prints the cost table of the last run.
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of every configuration in this release. The limits files `signoff/NAME.limits.toml` are copies of the locked specification and are never edited. Each configuration includes its limits file and adds the cells, the project's own rows and the fault entries.
 
@@ -155,4 +155,4 @@ These figures come from `make extract stage` on the extracted netlist of this re
 | `layout/sky130/` | Magic layout script |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | tests, with `cases/` (the project's own inputs) and `faults/` (planted faults) |
-| `doc/` | block descriptions, the sizing tool and the design review table |
+| `doc/` | block descriptions, the sizing tool, sign-off cost and tolerance, characterisation and the design review table |
