@@ -14,15 +14,15 @@ from taylift.measure import DRIFT_LIMIT
 from taylift.netlist import write_text
 from taylift.ngspice import ERROR
 from taylift.report import report
+from taylift.run_log import read_log_figures
 from taylift.spec import limits_path, read_spec
 
 # The settled decks whose runs hold a state, by stage count
 SETTLED_BENCHES = {"n4": 4, "n3": 3, "n2": 2, "n1": 1}
 LOG = "run.log"
 
-# Lines of a settled deck's log: "state: NODE VOLTS", the count and time of the sample, and the settling figures
+# A settled deck's state lines: "state: NODE VOLTS", with the count and the time of the sample in the same form
 STATE_LINE = re.compile(r"state: (\S+) (\S+)\s*$")
-FIGURE_LINE = re.compile(r"(cycles|drift_uv) = (\S+)\s*$")
 
 # Two corners whose temperature and supply agree this closely cannot be told apart by a deck
 TEMP_TOLERANCE = 0.01
@@ -68,11 +68,10 @@ def read_run(path: Path, stages: int) -> CountState:
     except OSError as error:
         raise TayliftError(f"{path}: cannot read ({error.strerror})") from None
     nodes: dict[str, float] = {}
-    figures: dict[str, float] = {}
     for number, line in enumerate(lines, start=1):
         if ERROR.search(line):
             raise TayliftError(f"{path}:{number}: ngspice error '{line.strip()[:120]}', so the run gives no state")
-        match = STATE_LINE.fullmatch(line.strip()) or FIGURE_LINE.fullmatch(line.strip())
+        match = STATE_LINE.fullmatch(line.strip())
         if not match:
             if line.strip().startswith("state:"):
                 raise TayliftError(f"{path}:{number}: '{line.strip()[:120]}' is not 'state: NAME VOLTS'")
@@ -83,10 +82,10 @@ def read_run(path: Path, stages: int) -> CountState:
             value = math.nan
         if not math.isfinite(value):
             raise TayliftError(f"{path}:{number}: '{line.strip()}' does not end in one finite number")
-        target = figures if match.re is FIGURE_LINE else nodes
-        if match[1] in target:
+        if match[1] in nodes:
             raise TayliftError(f"{path}:{number}: {match[1]} is printed twice")
-        target[match[1]] = value
+        nodes[match[1]] = value
+    figures = read_log_figures(path, ("cycles", "drift_uv")).values
 
     # Check the count, the settling and the sample time
     for name in ("count", "time"):
