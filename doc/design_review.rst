@@ -156,9 +156,11 @@ Findings
        names, moved to characterisation. With the stored settled states, the
        100 ns time step and the ``mode`` bench at reltol 1e-4 (page
        Sign-off), the CI run of commit b67aa5c took 19 min 22 s on two cores
-       on a machine about 2.4 times faster than CI run 13's, of which
-       ``signoff run`` on ``pump_sky130`` took 14 min 21 s (25.5 CPU-minutes
-       of benches against 30.5 for commit 2bab400 on the same machine).
+       on a machine 1.8 to 2.4 times faster than CI run 13's, and that of
+       commit ece353e 22 min 49 s, as the machine's speed drifted. Run at
+       the same time on separate cores, ``signoff run`` on ``pump_sky130``
+       cost 32.4 CPU-minutes of benches for commit ece353e against 40.9 for
+       commit 2bab400, a cut of 21 %.
    * - R7
      - Capacitors sized at tt miss rise_time at ``ss_cold``. With 12 pF per
        stage, t90 rose from 108 us at tt to 141.5 us at ss and -40 C in one
@@ -350,8 +352,9 @@ release margins against the specification by hand calculation only.
        excess is written down with the next cut.
      - The entry is gone from the configuration and the pending list. The
        page Sign-off holds the cost table, the budget of each bench, the
-       tolerance study and the projection, which is 151 CPU-minutes, 51 over
-       the plan's 100, with the next cuts named.
+       tolerance study and the projection, which is 195 CPU-minutes (about
+       151 on the machine's faster hours), 95 over the plan's 100, with the
+       next cuts named. The cuts in view do not close it.
    * - U3
      - A precharge without the count latch and the hold flag can leave the
        clocks stopped, or a ``dis`` pulse discharges the pump and every

@@ -207,23 +207,23 @@ Run cost
 ``taylift costs FOLDER`` reads a ``signoff run`` folder and prints, per bench
 and corner, the wall time of each run (from its start to the end of its
 overstress check), the clock cycles it simulated (from its raw files) and
-ngspice's time points (the ``rusage`` lines of its log). The table below
-sums each bench for ``signoff run signoff/pump_sky130.toml`` under
-``taskset -c 0,1``, before this page's cuts (commit 2bab400, which CI run 13
-ran, in a clone of that commit) and after them (the CI run of commit
-b67aa5c on a clean clone with an empty HOME). Other ngspice runs used the
-machine's other cores during both runs, so neither is fully quiet, and a
-figure here compares only with one from the same machine.
+ngspice's time points (the ``rusage`` lines of its log). The speed of this
+machine drifted by up to a third within an hour, so the comparison below comes
+from two runs of ``signoff run signoff/pump_sky130.toml`` made at the same
+time on separate cores: commit 2bab400, the tree of CI run 13, under
+``taskset -c 0,1`` in a clone of that commit, and commit ece353e under
+``taskset -c 2,3`` in a clean clone. Nothing else ran on the machine. The
+cycles and time points do not depend on the machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 14 14 12 12 12 12
+   :widths: 14 8 13 13 13 13 13 13
 
    * - bench
      - runs
      - cycles before
-     - cycles after
-     - time points per cycle before
+     - after
+     - time points before
      - after
      - CPU-minutes before
      - after
@@ -231,87 +231,103 @@ figure here compares only with one from the same machine.
      - 3
      - 638
      - 460
-     - 319
-     - 246
-     - 13.73
-     - 9.40
+     - 203471
+     - 113198
+     - 18.52
+     - 11.67
    * - ``mode``
      - 3
      - 711
      - 711
-     - 147
-     - 153
-     - 6.22
-     - 9.14
+     - 104492
+     - 108952
+     - 8.30
+     - 10.98
    * - ``phases``
      - 40
      - 60
      - 44
-     - 327
-     - 447
-     - 4.32
-     - 4.29
+     - 19631
+     - 19669
+     - 4.71
+     - 6.72
    * - ``n4``
      - 3
      - 210
      - 34
-     - 317
-     - 241
-     - 4.22
-     - 1.39
+     - 66579
+     - 8185
+     - 6.22
+     - 1.44
    * - ``n1``
      - 3
      - 75
      - 33
-     - 312
-     - 236
-     - 1.68
-     - 0.88
+     - 23376
+     - 7794
+     - 2.57
+     - 1.04
    * - ``idle``
      - 3
      - 0
      - 0
-     -
-     -
-     - 0.25
-     - 0.28
+     - 0
+     - 0
+     - 0.36
+     - 0.38
    * - ``model``
      - 3
      - not read
      - not read
-     -
-     -
-     - 0.11
-     - 0.11
+     - not read
+     - not read
+     - 0.16
+     - 0.15
    * - all benches
      - 58
-     -
-     -
-     -
-     -
-     - 30.52
-     - 25.48
+     - 1694
+     - 1282
+     - 417549
+     - 257798
+     - 40.86
+     - 32.37
 
-The whole ``signoff run`` took 16 min 28 s on two cores before (30.7
-CPU-minutes of user and system time) and 14 min 21 s after. The benches' cost
-fell by 5.0 CPU-minutes. ``n4``, ``n1`` and the settling part of ``startup``
-now settle in 11 or 12 cycles at every corner, against 15 to 103 before, and
-a ``phases`` sample simulates 1.1 us instead of 1.5 us. The ``mode`` bench
-costs 2.9 CPU-minutes more, because it now runs at reltol 1e-4 where it ran
-at 1e-3. The start-up from 0 V keeps its 100 to 210 cycles at 1e-4, and it
-and ``mode`` are now three quarters of the cost. A ``phases`` sample is still
-mostly model loading (about 5 s of its 6 s).
+The whole ``signoff run`` took 22 min 5 s on two cores before (41.0
+CPU-minutes of user and system time) and 18 min 4 s after (32.6 CPU-minutes),
+a cut of 21 %. ``n4``, ``n1`` and the settling part of ``startup`` now settle
+in 11 or 12 cycles at every corner, against 15 to 103 before, and a ``phases``
+sample simulates 1.1 us instead of 1.5 us. The ``mode`` bench costs more,
+because it now runs at reltol 1e-4 where it ran at 1e-3. The start-up from
+0 V keeps its 100 to 210 cycles at 1e-4, and it and ``mode`` are now two
+thirds of the cost. A ``phases`` sample is still mostly model loading (about
+5 s a run on SKY130), so the phases bench's time hardly moves although its
+cycles fell by a quarter; the sample's reset onto the stored state costs one
+more netlist expansion.
 
-The CI run of commit b67aa5c took 19 min 22 s on two cores: 2 min 33 s for
-``make test`` (758 tests), 2 min 15 s for ``make``, 14 min 21 s for ``signoff
-run`` on ``pump_sky130``, and 11 s for the other three configurations and the
-model comparison. CI run 13 took 45 min 9 s on the CI machine, with 39 min 11 s
-of ``signoff run`` on ``pump_sky130``, so that machine ran the same benches
-about 2.4 times slower than this one.
+Runs made alone at other times of the day gave 30.52 CPU-minutes for commit
+2bab400 (16 min 28 s on two cores), 25.48 for commit b67aa5c and 30.97 for
+commit ece353e, whose benches are the same as b67aa5c's. The CI run of commit
+b67aa5c on a clean clone with an empty HOME took 19 min 22 s on two cores:
+2 min 33 s for ``make test`` (758 tests), 2 min 15 s for ``make``, 14 min
+21 s for ``signoff run`` on ``pump_sky130`` and 11 s for the other three
+configurations and the model comparison. The CI run of commit ece353e took
+22 min 49 s, of which ``signoff run`` on ``pump_sky130`` took 17 min 16 s. CI
+run 13 took 45 min 9 s on the CI machine, with 39 min 11 s of ``signoff
+run`` on ``pump_sky130``, so that machine ran the same benches 1.8 to 2.4
+times slower than this one.
 
-Each bench has the budget below, in CPU-minutes on this machine, about 10 %
-over its measured cost; a bench that exceeds its budget after a change has to
-say why.
+The start-up run alone at reltol 1e-3 with a 10 ns step (the ``startup`` deck
+of commit ece353e with those two values changed, ``signoff sim`` at the three
+corners) took about 30 % less time and kept the rise times within 0.5 %, but
+put 1.582 V on a driver PMOS at ``ss_cold`` against 1.568 V at 1e-4, past the
+10 mV limit, so it is not used.
+
+Each bench has the budget below, in CPU-minutes on this machine: its cost in
+the concurrent run above, about 10 % over it. A bench that exceeds its budget
+after a change has to say why. Note that on this machine the whole
+configuration's 32.4 CPU-minutes in that run miss the 30 CPU-minutes that the
+configuration was to reach, while the run of commit b67aa5c alone met them
+with 25.5.
 
 .. list-table::
    :header-rows: 1
@@ -321,36 +337,37 @@ say why.
      - measured
      - budget
    * - ``startup``
-     - 9.40
-     - 10.5
+     - 11.67
+     - 12.8
    * - ``mode``
-     - 9.14
-     - 10.0
+     - 10.98
+     - 12.1
    * - ``phases`` (40 samples)
-     - 4.29
-     - 4.8
+     - 6.72
+     - 7.4
    * - ``n4``
-     - 1.39
+     - 1.44
      - 1.6
    * - ``n1``
-     - 0.88
-     - 1.0
+     - 1.04
+     - 1.1
    * - ``idle``
-     - 0.28
-     - 0.3
+     - 0.38
+     - 0.4
    * - ``model``
-     - 0.11
+     - 0.15
      - 0.2
    * - ``pump_sky130`` on the schematic
-     - 25.48
-     - 28.4
+     - 32.37
+     - 35.6
 
 Figures against the runs before
 -------------------------------
 
-Every row's figure of the new run is within the tolerances of the study
-(1 mV, 2 %, 0.5 point, 10 mV, 20 ps) of the run of commit 2bab400, which are
-the figures of CI run 13, except the four below.
+Every row's figure of the CI runs of commits b67aa5c and ece353e, which gave
+the same figures, is within the tolerances of the study (1 mV, 2 %, 0.5 point,
+10 mV, 20 ps) of the run of commit 2bab400, whose figures are those of CI run
+13, except the four below.
 
 .. list-table::
    :header-rows: 1
@@ -397,17 +414,19 @@ end of the ``mode`` bench's windows, which no row judges, moved by up to
 Projection
 ----------
 
-The projection adds what is not built yet to the measured cost. Two ratios
+The projection adds what is not built yet to the cost measured in the
+concurrent run above (commit ece353e, 32.4 CPU-minutes of benches). Two ratios
 were measured for it with one ngspice thread on one core, on commit 2bab400:
 an SG13G2 four-stage chain costs 2.2 to 2.3 times a SKY130 one per cycle at
 reltol 1e-3 and 1e-4, with the same time points within 1 %, while SG13G2 loads
 its models in 0.1 to 0.3 s against about 5 s for SKY130, and the extracted
 SKY130 doubler stage costs 1.15 times its schematic per cycle (capacitance
-extraction). Of the 25.5 CPU-minutes of the SKY130 benches, about 4.8 are model
-loading (58 runs of about 5 s), and the other 20.7 are simulation. A faulted
-settled run is counted at the settling rule's 300 cycles where the fault
-drains the output, and at 150 cycles for the quarter-size stage 3 capacitor,
-whose output settles about 0.27 V lower than the stored state.
+extraction only). Of the 32.4 CPU-minutes of SKY130 benches about 4.8 are model
+loading (58 runs of about 5 s) and 27.6 are simulation. A settled run at 1e-4
+costs about 1.5 s a cycle in that run, so 1.7 s extracted. A faulted settled
+run is counted at the settling rule's 300 cycles where the fault drains the
+output, and at 150 cycles for the quarter-size stage 3 capacitor, whose output
+settles about 0.27 V below the stored state.
 
 .. list-table::
    :header-rows: 1
@@ -417,43 +436,48 @@ whose output settles about 0.27 V lower than the stored state.
      - basis
      - CPU-minutes
    * - ``make test`` and ``make``
-     - measured in the CI run of b67aa5c (tests on one core, the model
-       comparison on two)
-     - 7.1
+     - the CI run of commit ece353e (2 min 19 s of tests on one core, 3 min of
+       ``make`` with the model comparison on two)
+     - 8.3
    * - ``pump_sky130``, extracted
-     - 4.8 + 20.7 x 1.15, and about 1 for the pump's DRC, LVS and extraction
-     - 29.6
+     - 4.8 + 27.6 x 1.15, and about 1 for the pump's DRC, LVS and extraction
+     - 37.5
    * - ``pump_sky130`` faults
      - ``stage2_open`` on ``vout_n4`` and ``vout_n1``: 2 x 3 runs of 300
-       cycles at about 1.27 s a cycle, the 1.1 s of the schematic's settled
-       runs times 1.15 (38.0); ``stage3_cap_quarter`` on
-       ``vout_n4``: 3 runs of 150 cycles (9.5); the two LVS entries and
-       ``mim_spacing`` (1.0)
-     - 48.5
+       cycles at 1.7 s a cycle (51.0); ``stage3_cap_quarter`` on ``vout_n4``:
+       3 runs of 150 cycles (12.8); the two LVS entries and ``mim_spacing``
+       (1.0)
+     - 64.8
    * - ``pump_sg13g2``, extracted, with ``mim_spacing``
-     - 58 runs at 0.3 s of loading, 20.7 x 2.3 x 1.15 of simulation, and about
+     - 58 runs at 0.3 s of loading, 27.6 x 2.3 x 1.15 of simulation, and about
        3 for KLayout's DRC, LVS, extraction and the fault
-     - 58.0
+     - 76.3
    * - ``fuse_sky130``, ``fuse_sg13g2``
      - the plan's budget, not measured
      - 8.0
    * - total
      -
-     - 151.2
+     - 194.9
 
-The projection does not close: it is 51 CPU-minutes over the plan's 100 and
-31 over the 120 that 60 minutes on two cores allow. Its largest parts are the
-two ``stage2_open`` entries (38.0, each faulted run held to 300 cycles) and
-the SG13G2 pump (58.0, of which ``startup`` and ``mode`` are about 48). The
-next cuts, in order of their saving:
+The projection does not close: it is 95 CPU-minutes over the plan's 100 and
+75 over the 120 that 60 minutes on two cores allow. From the run of commit
+b67aa5c alone, on the machine's faster hours, the same sum comes to about 151.
+Its largest parts are the SG13G2 pump (76.3, of which ``startup`` and ``mode``
+are about 59) and the two ``stage2_open`` entries (51.0, each faulted run held
+to 300 cycles). The next cuts, in order of their saving:
 
 1. The SG13G2 ``startup`` and ``mode`` benches at a tolerance between 1e-4
    and 1e-3, measured against 1e-4 with this page's limits when the SG13G2
-   pump is built. At 1e-3 both benches fail the limits on SKY130, so the
+   pump is built. At 1e-3 both benches fail those limits on SKY130, so the
    saving is open.
-2. The ``stage2_open`` entry on ``vout_n1`` (19.0), whose fault the entries on
-   ``vout_n4`` and LVS already catch, as the ``rise_time`` entry of the
-   quarter-size capacitor was dropped because LVS catches it. This is a
+2. The ``stage2_open`` entry on ``vout_n1`` (25.5), whose fault the entries on
+   ``vout_n4`` and LVS already catch, in the way the ``rise_time`` entry of
+   the quarter-size capacitor was dropped because LVS catches it. This is a
    change of the plan's fault table and is not made here.
-3. The SKY130 ``startup`` bench's start-up run, which is 80 % of that bench,
-   at an intermediate tolerance measured the same way.
+3. The SKY130 ``startup`` bench's start-up run, which is most of that bench,
+   at a tolerance between 1e-4 and 1e-3 measured the same way; at 1e-3 it
+   fails the 10 mV limit on ``vmax_v``.
+
+All three together, with the SG13G2 ``startup`` and ``mode`` at half their
+projected cost, would still leave about 140 CPU-minutes, so the plan's budget
+does not close with the cuts in view.
