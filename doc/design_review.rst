@@ -157,7 +157,8 @@ Findings
        100 ns time step and the ``mode`` bench at reltol 1e-4 (page
        Sign-off), the CI run of commit b67aa5c took 19 min 22 s on two cores
        on a machine 1.8 to 2.4 times faster than CI run 13's, and that of
-       commit ece353e 22 min 49 s, as the machine's speed drifted. Run at
+       commit ece353e 22 min 49 s, as the machine's speed drifted, and that
+       of commit 11a3137 19 min 54 s. Run at
        the same time on separate cores, ``signoff run`` on ``pump_sky130``
        cost 32.4 CPU-minutes of benches for commit ece353e against 40.9 for
        commit 2bab400, a cut of 21 %.
@@ -352,8 +353,8 @@ release margins against the specification by hand calculation only.
        excess is written down with the next cut.
      - The entry is gone from the configuration and the pending list. The
        page Sign-off holds the cost table, the budget of each bench, the
-       tolerance study and the projection, which is 195 CPU-minutes (about
-       151 on the machine's faster hours), 95 over the plan's 100, with the
+       tolerance study and the projection, which is 192 CPU-minutes (about
+       150 on the machine's faster hours), 92 over the plan's 100, with the
        next cuts named. The cuts in view do not close it.
    * - U3
      - A precharge without the count latch and the hold flag can leave the

@@ -311,7 +311,12 @@ b67aa5c on a clean clone with an empty HOME took 19 min 22 s on two cores:
 2 min 33 s for ``make test`` (758 tests), 2 min 15 s for ``make``, 14 min
 21 s for ``signoff run`` on ``pump_sky130`` and 11 s for the other three
 configurations and the model comparison. The CI run of commit ece353e took
-22 min 49 s, of which ``signoff run`` on ``pump_sky130`` took 17 min 16 s. CI
+22 min 49 s, of which ``signoff run`` on ``pump_sky130`` took 17 min 16 s. In
+both runs ``make`` ran the sizing search of both kits again, because the
+model's source had changed, and found the same sizes; commit 11a3137 records
+the new inputs in the sizes files. Its CI run took 19 min 54 s: 2 min 21 s for
+``make test``, 1 min 35 s for ``make``, 15 min 45 s for ``signoff run`` on
+``pump_sky130`` (28.9 CPU-minutes of benches) and 11 s for the rest. CI
 run 13 took 45 min 9 s on the CI machine, with 39 min 11 s of ``signoff
 run`` on ``pump_sky130``, so that machine ran the same benches 1.8 to 2.4
 times slower than this one.
@@ -436,9 +441,9 @@ settles about 0.27 V below the stored state.
      - basis
      - CPU-minutes
    * - ``make test`` and ``make``
-     - the CI run of commit ece353e (2 min 19 s of tests on one core, 3 min of
-       ``make`` with the model comparison on two)
-     - 8.3
+     - the CI run of commit 11a3137 (2 min 21 s of tests on one core, 1 min
+       35 s of ``make`` with the model comparison on two)
+     - 5.5
    * - ``pump_sky130``, extracted
      - 4.8 + 27.6 x 1.15, and about 1 for the pump's DRC, LVS and extraction
      - 37.5
@@ -457,11 +462,11 @@ settles about 0.27 V below the stored state.
      - 8.0
    * - total
      -
-     - 194.9
+     - 192.1
 
-The projection does not close: it is 95 CPU-minutes over the plan's 100 and
-75 over the 120 that 60 minutes on two cores allow. From the run of commit
-b67aa5c alone, on the machine's faster hours, the same sum comes to about 151.
+The projection does not close: it is 92 CPU-minutes over the plan's 100 and
+72 over the 120 that 60 minutes on two cores allow. From the run of commit
+b67aa5c alone, on the machine's faster hours, the same sum comes to about 150.
 Its largest parts are the SG13G2 pump (76.3, of which ``startup`` and ``mode``
 are about 59) and the two ``stage2_open`` entries (51.0, each faulted run held
 to 300 cycles). The next cuts, in order of their saving:
@@ -479,5 +484,5 @@ to 300 cycles). The next cuts, in order of their saving:
    fails the 10 mV limit on ``vmax_v``.
 
 All three together, with the SG13G2 ``startup`` and ``mode`` at half their
-projected cost, would still leave about 140 CPU-minutes, so the plan's budget
+projected cost, would still leave about 135 CPU-minutes, so the plan's budget
 does not close with the cuts in view.
