@@ -23,7 +23,8 @@ MODE_TEMPLATE = "bench_mode.spice.j2"
 STARTUP_TEMPLATE = "bench_startup.spice.j2"
 IDLE_TEMPLATE = "bench_idle.spice.j2"
 PHASES_TEMPLATE = "bench_phases.spice.j2"
-BENCHES = ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases")
+HELD_TEMPLATE = "bench_held.spice.j2"
+BENCHES = ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases", "held")
 
 # The pump cell as the decks instantiate it
 TOP_CELL = "charge_pump"
@@ -83,6 +84,11 @@ IDLE_RELTOL = 1e-3
 # current and 0.1 nA
 BALANCE_SHARE = 0.01
 BALANCE_FLOOR_NA = 0.1
+
+# The held bench's tie from each tap to vdd in Ohm: open while the pump holds itself, where 1e15 Ohm passes under
+# 1 fA at the 0.1 V that a loaded tap sits under VDD, and closed where the bench forces the taps to VDD
+HELD_OPEN_OHMS = 1e15
+HELD_FORCED_OHMS = 1
 
 # Precharge values come from the stored settled state of the deck's corner, or from the model at this corner of the
 # device data where none is stored
@@ -489,6 +495,50 @@ def render_idle(sizes: PumpSizes, netlists: list[Path], saved: list[str], reltol
                   rail_share=RAIL_SHARE, suffix="", saved=saved, sources=SOURCES)
 
 
+@dataclass(frozen=True)
+class HeldCase:
+    """One operating point of the held bench."""
+
+    name: str
+    about: str
+    load_amps: float
+    force_ohms: float
+
+    @property
+    def parameters(self) -> list[tuple[str, str]]:
+        return [("load_amps", f"{self.load_amps:g}"), ("force_ohms", f"{self.force_ohms:g}")]
+
+
+HELD_CASES = (
+    HeldCase("unloaded", "The pump discharged by its own ladder, no load", 0.0, HELD_OPEN_OHMS),
+    HeldCase("loaded", "The pump discharged by its own ladder, 1 uA from vout", LOAD_AMPS, HELD_OPEN_OHMS),
+    HeldCase("forced", "Every tap forced to VDD by the bench, no load", 0.0, HELD_FORCED_OHMS),
+)
+
+
+def render_held(sizes: PumpSizes, netlists: list[Path], saved: list[str], reltol: float = IDLE_RELTOL) -> str:
+    """The held state: clock stopped, dis high and N=4, an operating point per case of HELD_CASES. It prints how many
+    cases leave done low, in which the hold latch would never clear after dis falls."""
+    count = Count(STAGES)
+    title = header("held", f"the pump held by dis with the clock stopped at N={STAGES}, discharged by its ladder with "
+                   "no load and 1 uA and with every tap forced to VDD, and whether the detector reports it discharged",
+                   sizes, netlists)
+    taps = [f"{INSTANCE}.out_{k}" for k in range(1, STAGES)] + [OUTPUT]
+    n1, n0 = count.bits
+    nodeset = [(tap, "{vdd}") for tap in taps]
+    nodeset += [(f"{INSTANCE}.lat_1", "{vdd}" if n1 else "0"), (f"{INSTANCE}.lat_0", "{vdd}" if n0 else "0"),
+                (f"{INSTANCE}.hold", "{vdd}"), (f"{INSTANCE}.hold_b", "0")]
+    held = [(f"{INSTANCE}.hold", 1), (f"{INSTANCE}.run", 0)]
+    held += [(f"{INSTANCE}.byp_{k}", 0) for k in range(1, STAGES)]
+    held += [(f"{INSTANCE}.{node}_{bit}", level) for node in ("lat", "cnt") for bit, level in (("1", n1), ("0", n0))]
+    done = f"{INSTANCE}.done"
+    read = [node for node, _ in held] + [done]
+    return render(HELD_TEMPLATE, title=title, reltol=reltol, n1="{vdd}" if n1 else "0", n0="{vdd}" if n0 else "0",
+                  taps=taps, cases=HELD_CASES, nodeset=nodeset, held=held, done=done, read=read,
+                  balance_share=BALANCE_SHARE, balance_floor_na=BALANCE_FLOOR_NA, rail_share=RAIL_SHARE, saved=saved,
+                  sources=SOURCES)
+
+
 def render_mode(sizes: PumpSizes, netlists: list[Path], saved: list[str], taps: tuple[float, ...],
                 window: float = MODE_WINDOW, runs: list[ModeRun] | None = None,
                 states: list[StoredState] | None = None, reltol: float = MODE_RELTOL) -> str:
@@ -619,6 +669,7 @@ def render_decks(sizes: PumpSizes, devices: KitData, netlists: list[Path], saved
     decks["idle"] = render_idle(sizes, netlists, saved, **tolerances)
     decks["mode"] = render_mode(sizes, netlists, saved, taps, window, runs, states, **tolerances)
     decks["phases"] = render_phases(sizes, netlists, taps, saved, states, **tolerances)
+    decks["held"] = render_held(sizes, netlists, saved, **tolerances)
     return decks
 
 

@@ -43,7 +43,7 @@ KEPT = ("run.log", "post.log", "run.sp", "cells.spice")
 NETLIST = "cells.spice"
 
 # Benches of the sign-off configuration that run the whole pump, longest first
-PUMP_BENCHES = ("startup", "n4", "n3", "n2", "n1", "mode", "phases", "idle")
+PUMP_BENCHES = ("startup", "n4", "n3", "n2", "n1", "mode", "phases", "idle", "held")
 
 # Groups of the plan: the two corners that sign-off leaves out, the crossings and the load sweep
 EXTRA_CORNERS = ("ss_hot", "ff_cold")
@@ -95,6 +95,7 @@ FIGURES = {
     "idle": (("ivdd_n4_na", "nA"), ("ivdd_n1_na", "nA")),
     "mode": (("errors", ""), ("discharge_us", "us"), ("discharge_200p_us", "us"), *MODE_OUTPUTS, *STRESS),
     "phases": (("gap_ns", "ns"), ("gap_ab_ns", "ns"), ("gap_ba_ns", "ns"), *STRESS),
+    "held": (("stuck", ""), ("tap_unloaded_mv", "mV"), ("tap_loaded_mv", "mV"), ("ivdd_unloaded_ua", "uA"), *STRESS),
     SETTLED_BENCH: (("errors", ""), *((f"{run.name}_c{index}_{figure}", unit)
                                      for run in mode_runs(SETTLED_WINDOW) if run.name in SETTLED_RUNS
                                      for index, _ in enumerate(run.changes, start=1)
@@ -115,7 +116,7 @@ TOLERANCE_LIMITS = {"vout": (ABSOLUTE, 1e-3), "ripple_mv": (RELATIVE, 0.02), "ri
 
 # Page width and decimals of each unit
 PAGE_WIDTH = 78
-DIGITS = {"V": 4, "mV": 3, "uV": 1, "": 0, "%": 2, "us": 1, "ns": 3}
+DIGITS = {"V": 4, "mV": 3, "uV": 1, "": 0, "%": 2, "us": 1, "ns": 3, "uA": 2}
 
 # signoff's summary of a run that printed figures, or that printed none without failing
 SUMMARY_VALUES = re.compile(r"[A-Za-z_]\w*=[^,]*(, [A-Za-z_]\w*=[^,]*)*( and \d+ more)?")

@@ -12,9 +12,9 @@ from pathlib import Path
 import pytest
 
 from taylift.bench_decks import (COUNTER_FARADS, STATE_DELAY, Count, benches_command, precharge_lines,
-                                 precharge_nodes, precharge_plan, render_decks, render_idle, render_settled,
-                                 render_mode, render_startup, mode_runs, saved_nodes, settled_taps, stale_nodes,
-                                 stale_states, state_selection, Change, ModeRun, LOAD_FARADS, MODE_PULSE)
+                                 precharge_nodes, precharge_plan, render_decks, render_held, render_idle,
+                                 render_settled, render_mode, render_startup, mode_runs, saved_nodes, settled_taps,
+                                 stale_nodes, stale_states, state_selection, Change, ModeRun, LOAD_FARADS, MODE_PULSE)
 from taylift.chain_bench import TIME_STEP
 from taylift.devices import read_devices
 from taylift.errors import TayliftError
@@ -294,13 +294,14 @@ def test_command_takes_the_stored_states(cases: Path, design: Path, tmp_path: Pa
                                   only="n4", **fields))
         return (output / "n4.sp").read_text()
 
-    # Every deck of a stored count picks its state; the files hold N=4 and N=1, and the idle deck sets no precharge
+    # Every deck of a stored count picks its state; the files hold N=4 and N=1, and the idle and held decks set no
+    # precharge
     benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path / "every", root))
-    for bench in ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases"):
+    for bench in ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases", "held"):
         deck = (tmp_path / "every" / f"{bench}.sp").read_text()
         picked = "echo progress: precharge from the settled state stored for ss_cold" in deck
         print(bench, "picks a stored state" if picked else "has no stored state")
-        assert picked is (bench not in ("n3", "n2", "idle"))
+        assert picked is (bench not in ("n3", "n2", "idle", "held"))
         assert ("alterparam pre_" in deck) is picked
 
     # Both stored states, named in the title
@@ -326,7 +327,7 @@ def test_command_sets_one_reltol_for_every_bench(cases: Path, design: Path, tmp_
     output = tmp_path / "benches"
     benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", output, tmp_path / "design",
                               reltol=1e-5))
-    for bench in ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases"):
+    for bench in ("n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases", "held"):
         deck = (output / f"{bench}.sp").read_text().splitlines()
         assert ".options reltol=10u" in deck, bench
     assert "option reltol=10u" in (output / "startup.sp").read_text().splitlines()
@@ -343,7 +344,7 @@ def test_command_sets_one_reltol_for_every_bench(cases: Path, design: Path, tmp_
 def test_rendered_decks(cases: Path, sizes, devices) -> None:
     netlist = cases / "bench_pump.spice"
     decks = render_decks(sizes, devices, [netlist], saved_nodes([netlist], SKY130))
-    assert list(decks) == ["n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases"]
+    assert list(decks) == ["n4", "n3", "n2", "n1", "startup", "idle", "mode", "phases", "held"]
     for name, deck in decks.items():
         lines = deck.splitlines()
         print(name, lines[0])
@@ -410,6 +411,29 @@ def test_rendered_decks(cases: Path, sizes, devices) -> None:
     assert ".nodeset v(xdut.lat_1)={count_n1 * vdd}" in idle and ".nodeset v(xdut.g_2)={(1 - bypass_2) * vdd}" in idle
     assert "alterparam bypass_3=1" in idle and idle.count("op") == 2
 
+    # Held: dis high with the clock stopped, the taps tied to vdd through 1e15 Ohm while the pump discharges itself,
+    # with no load and then 1 uA, and through 1 Ohm when forced; an operating point and a raw file per case
+    held = decks["held"].splitlines()
+    assert "vdis dis 0 dc {vdd}" in held and "vclk clk 0 dc 0" in held and ".options reltol=1m" in held
+    assert "vn1 n1 0 dc {vdd}" in held and "vn0 n0 0 dc {vdd}" in held
+    assert "iload vout vss dc {load_amps}" in held and "vforce force 0 dc {vdd}" in held
+    assert [line for line in held if line.startswith("rforce")] == [
+        "rforce1 xdut.out_1 force {force_ohms}", "rforce2 xdut.out_2 force {force_ohms}",
+        "rforce3 xdut.out_3 force {force_ohms}", "rforce4 vout force {force_ohms}"]
+    assert ".param load_amps=0 force_ohms=1e+15" in held
+    loaded = held.index("* The pump discharged by its own ladder, 1 uA from vout")
+    assert held[loaded + 1:loaded + 6] == ["alterparam load_amps=1e-06", "alterparam force_ohms=1e+15", "reset",
+                                           "optran 1 1 1 0 1u 0", "op"]
+    forced = held.index("* Every tap forced to VDD by the bench, no load")
+    assert held[forced + 1:forced + 6] == ["alterparam load_amps=0", "alterparam force_ohms=1", "reset",
+                                           "optran 1 1 1 0 1u 0", "op"]
+    assert held.count("op") == 3 and [line for line in held if line.startswith("  write ")] == [
+        "  write stress_unloaded.raw", "  write stress_loaded.raw", "  write stress_forced.raw"]
+    assert ".nodeset v(xdut.hold)={vdd}" in held and ".nodeset v(xdut.hold_b)=0" in held
+    assert ".nodeset v(vout)={vdd}" in held
+    assert (".save i(vforce) v(force) v(xdut.hold) v(xdut.run) v(xdut.byp_1) v(xdut.byp_2) v(xdut.byp_3) v(xdut.lat_1) "
+            "v(xdut.lat_0) v(xdut.cnt_1) v(xdut.cnt_0) v(xdut.done)") in held
+
 
 def test_command_writes_every_deck(cases: Path, design: Path, tmp_path: Path) -> None:
     status = benches_command(arguments(design / "charge_pump.json", cases / "bench_pump.spice", tmp_path / "benches",
@@ -417,7 +441,8 @@ def test_command_writes_every_deck(cases: Path, design: Path, tmp_path: Path) ->
     written = sorted(path.name for path in (tmp_path / "benches").iterdir())
     print(written)
     assert status == 0
-    assert written == ["idle.sp", "mode.sp", "n1.sp", "n2.sp", "n3.sp", "n4.sp", "phases.sp", "startup.sp"]
+    assert written == ["held.sp", "idle.sp", "mode.sp", "n1.sp", "n2.sp", "n3.sp", "n4.sp", "phases.sp",
+                       "startup.sp"]
     assert (tmp_path / "benches" / "n2.sp").read_text().startswith("* n2: N=2 into 1 uA and 100 pF")
 
 
@@ -683,6 +708,135 @@ def test_rail_check_at_its_limit(cases: Path, sizes, tmp_path: Path, name: str, 
     output = simulate(tmp_path, "idle.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
     found = figures(output)
     assert ("ivdd_n4_na" in found) is printed and ("ivdd_n1_na" in found) is printed
+
+
+# The held bench on a hand-made pump whose hold latch, run, bypass enable and done the test sets
+def held_run(cases: Path, sizes, tmp_path: Path, netlist: Path | None = None, **fields: str) -> str:
+    """Run the held deck on the pump given, or on the held stand-in filled in with the fields, and return ngspice's
+    output. By default the stand-in is held by dis, at N=4, with done at VDD and an operating point in every case."""
+    if netlist is None:
+        values = dict(hold="v(dis)", run="v(vdd) - v(dis)", byp_2="v(vdd) - v(n1)", done="v(vdd)", stall="0")
+        netlist = tmp_path / "pump.spice"
+        netlist.write_text((cases / "bench_held_pump.spice").read_text().format(**(values | fields)))
+    deck = render_held(sizes, [netlist], saved_nodes([netlist], SKY130))
+    return simulate(tmp_path, "run.sp", wrapped(deck, netlist, cases / "bench_stand_in_devices.spice"))
+
+
+def parallel(*ohms: float) -> float:
+    return 1 / sum(1 / value for value in ohms)
+
+
+# The stand-in's taps over VDD in mV, by hand. Open, each tap's current into its resistance with 1e15 Ohm beside it:
+# vout 3 uA * 100 kOhm = 300 mV over out_2's 5 uA * 30 kOhm = 150 mV; with the 1 uA load, vout (3 - 1) uA * 100 kOhm =
+# 200 mV, still the highest. Forced, each resistance beside 1 Ohm: out_2 5 uA * (30 kOhm || 1 Ohm) = 4.99983 uV over
+# vout's 3 uA * (100 kOhm || 1 Ohm) = 2.99997 uV
+HELD_TAPS_MV = {"unloaded": 1e3 * 3e-6 * parallel(100e3, 1e15), "loaded": 1e3 * 2e-6 * parallel(100e3, 1e15),
+                "forced": 1e3 * 5e-6 * parallel(30e3, 1)}
+HELD_NAMES = ("unloaded", "loaded", "forced")
+
+
+def test_held_deck_on_a_held_pump(cases: Path, sizes, tmp_path: Path) -> None:
+    output = held_run(cases, sizes, tmp_path)
+    found = figures(output)
+
+    # done at VDD in every case: none stuck, and no held check fails
+    assert found["stuck"] == 0 and "held check" not in output
+    assert [found[f"done_{name}_v"] for name in HELD_NAMES] == pytest.approx([1.2] * 3)
+
+    # The tap sources return 8.12 uA into vdd through the tap resistors, less the 1 uA that the load takes to vss, so
+    # the supply current reads negative
+    assert found["ivdd_unloaded_ua"] == pytest.approx(-8.12, abs=1e-4)
+    assert found["ivdd_loaded_ua"] == pytest.approx(-7.12, abs=1e-4)
+
+    # A raw file per case, each holding its own vout, and the overstress check reads them all: its largest voltage is
+    # the unloaded vout against vss
+    assert sorted(path.name for path in tmp_path.glob("stress*.raw")) == [
+        "stress_forced.raw", "stress_loaded.raw", "stress_unloaded.raw"]
+    vout = {}
+    for name in HELD_NAMES:
+        plot, = read_raw(tmp_path / f"stress_{name}.raw")
+        vout[name] = float(plot.samples[0, plot.columns["vout"]])
+    print(vout)
+    assert vout == pytest.approx({"unloaded": 1.5, "loaded": 1.4, "forced": 1.2 + 3e-6 * parallel(100e3, 1)},
+                                 abs=1e-9)
+    assert checked(tmp_path, tmp_path / "pump.spice")["vmax_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("done, stuck", [(1.07, 3), (1.09, 0)])
+def test_held_done_at_the_stuck_limit(cases: Path, sizes, tmp_path: Path, done: float, stuck: int) -> None:
+    # done counts as stuck below 0.9 * VDD, 1.08 V at 1.2 V
+    output = held_run(cases, sizes, tmp_path, done=f"{done}")
+    found = figures(output)
+    assert found["stuck"] == stuck and found["done_loaded_v"] == pytest.approx(done)
+    assert ("unloaded: done at 1.07 V and the hold would never clear" in output.splitlines()) is bool(stuck)
+
+
+@pytest.mark.parametrize("done, low", [
+    # Low once the taps are forced to VDD, where vout is 3 uV over it, not 200 mV or more
+    ("v(vout) - v(vdd) > 0.1 ? v(vdd) : 0", {"forced"}),
+    # Low from the loaded case's 200 mV over VDD down, so loaded and forced
+    ("v(vout) - v(vdd) > 0.25 ? v(vdd) : 0", {"loaded", "forced"}),
+    # Low at the loaded case's 200 mV alone
+    ("abs(v(vout) - v(vdd) - 0.2) < 0.05 ? 0 : v(vdd)", {"loaded"}),
+])
+def test_held_counts_the_cases_with_done_low(cases: Path, sizes, tmp_path: Path, done: str, low: set[str]) -> None:
+    output = held_run(cases, sizes, tmp_path, done=done)
+    found = figures(output)
+    assert found["stuck"] == len(low)
+    for name in HELD_NAMES:
+        assert found[f"done_{name}_v"] == pytest.approx(0 if name in low else 1.2)
+        assert (f"{name}: done at 0 V and the hold would never clear" in output.splitlines()) is (name in low)
+        assert found[f"tap_{name}_mv"] == pytest.approx(HELD_TAPS_MV[name], rel=1e-5)
+
+
+@pytest.mark.parametrize("fields, line", [
+    (dict(hold="0"), "held check: xdut.hold strays by 1.2 V from VDD (unloaded): the pump is not held"),
+    (dict(byp_2="v(vdd)"), "held check: xdut.byp_2 strays by 1.2 V from 0 V (loaded): the pump is not held"),
+])
+def test_held_withholds_stuck_when_not_held(cases: Path, sizes, tmp_path: Path, fields: dict[str, str], line: str
+                                            ) -> None:
+    output = held_run(cases, sizes, tmp_path, **fields)
+    assert "stuck" not in figures(output) and line in output
+    assert "stuck not printed: 3 held checks failed" in output
+
+
+@pytest.mark.parametrize("run, printed", [(0.13, False), (0.11, True)])
+def test_held_check_at_its_limit(cases: Path, sizes, tmp_path: Path, run: float, printed: bool) -> None:
+    # run may sit up to a tenth of VDD, 0.12 V, over 0 V
+    output = held_run(cases, sizes, tmp_path, run=f"{run}")
+    assert ("stuck" in figures(output)) is printed
+    assert ("held check: xdut.run strays by 0.13 V from 0 V (forced)" in output) is not printed
+
+
+def test_held_withholds_stuck_without_operating_point(cases: Path, sizes, tmp_path: Path) -> None:
+    output = held_run(cases, sizes, tmp_path, cases / "bench_pump_no_op.spice")
+    assert "stuck" not in figures(output) and "stuck not printed: 3 held checks failed" in output
+    for name in HELD_NAMES:
+        assert f"held check: the operating point of the {name} case did not converge" in output
+    assert not list(tmp_path.glob("stress*.raw"))
+
+
+def test_held_case_without_operating_point_reads_no_other_case(cases: Path, sizes, tmp_path: Path) -> None:
+    # No operating point with the load's 200 mV on vout: the loaded case fails alone, and reads nothing of the
+    # unloaded case before it
+    output = held_run(cases, sizes, tmp_path, stall="abs(v(vout) - v(vdd) - 0.2) < 0.05")
+    found = figures(output)
+    assert "stuck" not in found and "stuck not printed: 1 held checks failed" in output
+    assert "held check: the operating point of the loaded case did not converge" in output
+    assert "tap_loaded_mv" not in found and "done_loaded_v" not in found
+    assert found["tap_unloaded_mv"] == pytest.approx(300) and found["done_forced_v"] == pytest.approx(1.2)
+    assert sorted(path.name for path in tmp_path.glob("stress*.raw")) == ["stress_forced.raw", "stress_unloaded.raw"]
+
+
+def test_held_never_counts_an_unread_done(cases: Path, sizes, tmp_path: Path) -> None:
+    # run at VDD and done at 0 V, on nodes that reach no device, so that the saved nodes leave them out: the deck
+    # checks and counts them all the same, or prints no stuck
+    netlist = cases / "bench_held_pump_unsaved.spice"
+    assert not {"xdut.run", "xdut.done"} & set(saved_nodes([netlist], SKY130))
+    output = held_run(cases, sizes, tmp_path, netlist)
+    found = figures(output)
+    print("run and done read as", found.get("done_unloaded_v"), "and stuck printed as", found.get("stuck"))
+    assert "stuck" not in found or found["stuck"] == 3
 
 
 def test_startup_deck_times_the_known_rise(cases: Path, sizes, devices, tmp_path: Path) -> None:
