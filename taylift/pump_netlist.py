@@ -388,10 +388,11 @@ def detector_instances(circuit: CircuitSizes, taps: list[str]) -> list[Instance]
         items.extend(stack(f"rs{k}", f"r_{k}", gates, f"sense_{k}", [read] * len(gates)))
         add(mos(f"MSD{k}", f"sense_{k}", f"sense_{k}", "vss", "vss", mirror))
         add(mos(f"MSM{k}", f"done_{k}", f"sense_{k}", "vss", "vss", mirror))
-        # done_k rises once the tap's sensing current falls below load_ratio times the replica's. With equal sensing
-        # and replica PMOS the tap is then about (sqrt(load_ratio) - 1) times the replica's overdrive over VDD: at
-        # 2.5 the mode bench's 200 pF run released the hold 0.42 V over VDD at ss_cold (0.35 V at tt, 0.25 V at
-        # ff_hot), past the 0.4 V that the hold must keep, and the sizes file now holds 2.0
+        # done_k rises once the tap's sensing current falls below load_ratio times the replica's. The sensing and
+        # replica PMOS are far above the minimum size, because at ff and -40 C the minimum size's threshold mismatch
+        # matched the margin between a discharged tap and the release point, and done stayed low with every tap at
+        # VDD. Their length of 0.5 um keeps the replica's current up at ss_cold, where longer devices released the
+        # hold microseconds late
         add(mos(f"MLM{k}", f"done_{k}", "pref", "vdd", "vdd", scaled(load, circuit.load_ratio)))
         add(mos(f"MLK{k}", f"done_{k}", "dch", "vdd", "vdd", logic_p))
 

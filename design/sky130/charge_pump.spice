@@ -1029,7 +1029,7 @@ xENB
 xMVD
 + vref vref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='8.4' l='0.18' ad='2.436' as='2.436' pd='17.38' ps='17.38' 
++ w='2.52' l='0.5' ad='0.7308' as='0.7308' pd='5.62' ps='5.62' 
 
 xMVS
 + vref dch vss vss 
@@ -1039,7 +1039,7 @@ xMVS
 xMPR
 + rr vref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.18' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='2.52' l='0.5' ad='0.7308' as='0.7308' pd='5.62' ps='5.62' 
 
 xMKR
 + rr rr vdd vdd 
@@ -1109,7 +1109,7 @@ xMGS12
 xMPD1
 + r_1 gd_1 out_1 out_1 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.18' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='2.52' l='0.5' ad='0.7308' as='0.7308' pd='5.62' ps='5.62' 
 
 xMKD1
 + r_1 r_1 out_1 out_1 
@@ -1144,7 +1144,7 @@ xMSM1
 xMLM1
 + done_1 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
++ w='3' l='0.5' ad='0.87' as='0.87' pd='6.58' ps='6.58' 
 
 xMLK1
 + done_1 dch vdd vdd 
@@ -1199,7 +1199,7 @@ xMGS23
 xMPD2
 + r_2 gd_2 out_2 out_2 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.18' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='2.52' l='0.5' ad='0.7308' as='0.7308' pd='5.62' ps='5.62' 
 
 xMKD2
 + r_2 r_2 out_2 out_2 
@@ -1239,7 +1239,7 @@ xMSM2
 xMLM2
 + done_2 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
++ w='3' l='0.5' ad='0.87' as='0.87' pd='6.58' ps='6.58' 
 
 xMLK2
 + done_2 dch vdd vdd 
@@ -1304,7 +1304,7 @@ xMGS34
 xMPD3
 + r_3 gd_3 out_3 out_3 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.18' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='2.52' l='0.5' ad='0.7308' as='0.7308' pd='5.62' ps='5.62' 
 
 xMKD3
 + r_3 r_3 out_3 out_3 
@@ -1349,7 +1349,7 @@ xMSM3
 xMLM3
 + done_3 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
++ w='3' l='0.5' ad='0.87' as='0.87' pd='6.58' ps='6.58' 
 
 xMLK3
 + done_3 dch vdd vdd 
@@ -1424,7 +1424,7 @@ xMGS45
 xMPD4
 + r_4 gd_4 vout vout 
 + sky130_fd_pr__pfet_01v8
-+ w='0.42' l='0.18' ad='0.1218' as='0.1218' pd='1.42' ps='1.42' 
++ w='2.52' l='0.5' ad='0.7308' as='0.7308' pd='5.62' ps='5.62' 
 
 xMKD4
 + r_4 r_4 vout vout 
@@ -1474,7 +1474,7 @@ xMSM4
 xMLM4
 + done_4 pref vdd vdd 
 + sky130_fd_pr__pfet_01v8
-+ w='2' l='0.5' ad='0.58' as='0.58' pd='4.58' ps='4.58' 
++ w='3' l='0.5' ad='0.87' as='0.87' pd='6.58' ps='6.58' 
 
 xMLK4
 + done_4 dch vdd vdd 
