@@ -40,7 +40,8 @@ Ports
        while ``dis`` is high
    * - ``dis``
      - input
-     - discharge, active high
+     - discharge, active high. Each pulse must last at least 10 us with
+       100 pF on ``vout``, and ``dis`` is low while the pump is parked
    * - ``vout``
      - output
      - pumped output
@@ -118,11 +119,10 @@ between gate and source. To avoid this, you must keep the following rules:
   ``ss_cold`` and 8.3 us at ``ff_hot``, and into 200 pF 16.5, 17.4 and
   15.3 us (``mode`` bench, ``signoff run signoff/pump_sky130.toml`` of
   commit 30a0b71 on the schematic, run folders
-  ``build/signoff/pump_sky130/spec/mode/CORNER``). The shortest ``dis``
-  pulse for 100 pF is therefore 10 us. A shorter pulse only delays the new
-  count, because the hold latch keeps the clocks stopped and ``byp[3:1]``
-  low until the detector reports the pump discharged; with a 1 us pulse the
-  count applied 8.6 to 9.0 us after ``dis`` fell.
+  ``build/signoff/pump_sky130/spec/mode/CORNER``). ``dis`` must therefore
+  stay high for at least 10 us with 100 pF. A shorter pulse is not
+  protected: it can apply the new count with the taps still charged, which
+  overstresses the bypass switches and stages.
 - ``dis`` must be high at power-up, so that ``n`` is defined.
 
 You change the count in four steps:
@@ -132,6 +132,10 @@ You change the count in four steps:
 #. Assert ``dis``.
 #. Wait until ``vout`` and every tap are within 0.4 V of VDD.
 #. Deassert ``dis``. The new count takes effect and the stages start pumping.
+
+Before you remove VDD, hold ``dis`` high for the discharge time. If the supply
+falls with ``vout`` charged, the stage-4 MIM capacitors see more than their
+5.0 V rating until the load drains ``vout``.
 
 Circuit
 -------
@@ -196,7 +200,9 @@ the Jinja2 templates when Hdl21 cannot be used.
        at a reference once the tap is low, read through a stack of the taps
        below into a current mirror, and compared with a replica PMOS whose
        source is ``vdd``. The hold latch clears once ``dis`` is low and every
-       tap's current is below the replica's.
+       tap's current is below three times the replica's. The sensing and
+       replica PMOS are 2.52/0.5 um, so that their threshold mismatch stays
+       well inside the margin between a discharged tap and the release point.
 
 Each stack of NMOS between a tap and a low node has its gates at the taps
 below it, so that each device spans about one stage step, and every NMOS sits
@@ -206,14 +212,14 @@ Simulated performance
 ---------------------
 
 The figures below come from the schematic at the three sign-off corners, from
-``signoff run signoff/pump_sky130.toml`` in the CI run of commit b67aa5c on a
-clean clone (run folders ``build/signoff/pump_sky130/spec/BENCH/CORNER``),
-with the model's prediction from ``taylift compare-pump
+``signoff run signoff/pump_sky130.toml`` (``make signoff``) of commit f82f7bc
+(run folders ``build/signoff/pump_sky130/spec/BENCH/CORNER``), with the
+model's prediction from ``taylift compare-pump
 design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec`` on
 those runs. The N=3 and N=2 outputs come from the characterisation runs of
-commit cf98446 (``build/characterise/runs/n3`` and ``n2``), because CI leaves
-those benches out to end within 60 minutes on two cores. Every settled run of
-CI started from the stored settled state of its corner and stopped after 11 or
+commit f82f7bc (``build/characterise/runs/n3`` and ``n2``), because CI leaves
+those benches out to end within 60 minutes on two cores. Every settled run
+started from the stored settled state of its corner and stopped after 11 or
 12 cycles with a drift of 24 to 67 uV per cycle. The efficiency is read from
 the counted supply charge (see the page Sign-off). The largest voltage across
 a MOS is printed by ``taylift stress`` after each run; in the ``idle`` runs it
@@ -245,28 +251,28 @@ is VDD.
      - 2.309 / 2.285
    * - efficiency N=4 (%)
      - 80.96 / 77.08
-     - 81.99 / 79.49
+     - 82.00 / 79.49
      - 79.04 / 72.62
    * - ripple N=4 (mV)
      - 4.67 / 4.57
-     - 3.81 / 3.49
+     - 3.80 / 3.49
      - 5.35 / 6.02
    * - ripple N=1 (mV)
      - 4.79 / 4.57
-     - 4.14 / 3.49
+     - 4.12 / 3.49
      - 5.48 / 6.02
    * - rise time (us)
      - 128.6 / 125.9
      - 198.5 / 184.7
      - 98.0 / 97.5
    * - idle N=4, 27 C (nA)
-     - 0.0137 / 0.0062
-     - 0.0052 / 0.0013
-     - 0.0547 / 0.0281
+     - 0.0135 / 0.0062
+     - 0.0051 / 0.0013
+     - 0.0537 / 0.0281
    * - idle N=1, 27 C (nA)
-     - 0.0132 / 0.0062
+     - 0.0130 / 0.0062
      - 0.0052 / 0.0013
-     - 0.0511 / 0.0281
+     - 0.0501 / 0.0281
    * - largest voltage across a MOS, settled benches (V)
      - 1.622
      - 1.568
@@ -276,6 +282,11 @@ The rise time at ``ss_cold`` meets its 200 us limit by 1.5 us. The model's
 rise time is 7.5 % short of the simulation there, which uses up the 7.5 %
 margin that the search held. The idle currents are two to four times the
 model's, all below 0.06 nA.
+
+The idle figures are with ``clk`` and ``dis`` low. With ``dis`` high the
+discharge ladder and the detector draw bias current far above them (1.8 to
+5.3 uA in the ``held`` bench, section Detector under mismatch), so park the
+pump with ``dis`` low.
 
 Mode changes
 ------------
@@ -328,38 +339,91 @@ project's row ``mode_sequence`` holds at 0:
    * - 4 to 1 into 200 pF with the 14 us pulse
      - 1.777
      - 1.819
-     - 1.699
+     - 1.732
    * - failed checks (``errors``)
      - 0
      - 0
      - 0
    * - discharge from N=4 into 100 pF / 200 pF (us)
-     - 8.90 / 16.47
-     - 9.36 / 17.31
-     - 8.35 / 15.42
+     - 8.87 / 16.41
+     - 9.35 / 17.29
+     - 8.33 / 15.39
    * - vout or tap at the release, 1 us pulse / 200 pF (V)
-     - 1.539 / 1.536
-     - 1.555 / 1.574
-     - 1.422 / 1.425
+     - 1.348 / 1.347
+     - 1.331 / 1.354
+     - 1.393 / 1.395
 
-The figures come from ``signoff run signoff/pump_sky130.toml`` in the CI run
-of commit b67aa5c, run folders ``build/signoff/pump_sky130/spec/mode/CORNER``,
-at reltol 1e-4. At the bench's former 1e-3 the largest voltage at ``ff_hot``
-read 22 mV higher, 1.753 V, in the run of commit 2bab400. The
-largest voltage lies in the discharge, between the ladder gate ``h_4`` and
-plate node ``b`` of stage 4 (the lift PMOS, drain to gate), where the two
-diodes of the ladder gate set it, at every corner. In the 1 us and 200 pF runs
-the detector released the hold 0.34 V (tt), 0.37 V (``ss_cold``) and 0.23 V
-(``ff_hot``) above VDD; the margin to the 0.4 V that the hold must keep is 26 mV at
-``ss_cold``, and the detector was not run under mismatch. The windows after
-each change are 10 us (20 us where the detector holds the pump past
-``dis``), long enough to show the new count at work but not a settled
-output. The same bench with a 300 us window at tt (characterisation, run
-folder ``build/characterise/runs/mode_settled/tt``, commit b67aa5c) settles
-at 2.301 V after 4 to 1, 5.629 V after 1 to 4 (still 118 uV per cycle from
+The figures come from ``signoff run signoff/pump_sky130.toml``
+(``make signoff``) of commit f82f7bc, run folders
+``build/signoff/pump_sky130/spec/mode/CORNER``, at reltol 1e-4. The largest
+voltage lies in the discharge, between the ladder gate ``h_4`` and plate node
+``b`` of stage 4 (the lift PMOS, drain to gate), where the two diodes of the
+ladder gate set it, at tt and ``ss_cold``. At ``ff_hot`` it lies in the 200 pF
+run after the restart at N=1, between the plate nodes of stage 4's NMOS
+(1.732 V), 1 mV above the discharge's 1.731 V. In the 1 us and 200 pF runs the
+detector released the hold 0.13 to 0.19 V above VDD, 0.2 V or more inside the
+0.4 V that the hold must keep. At ``ss_cold`` the detector reports the pump
+discharged 0.63 us after the 14 us pulse ends, so the hold keeps the clocks
+stopped that much longer. The windows after each change are 10 us (20 us where
+the detector holds the pump past ``dis``), long enough to show the new count
+at work but not a settled output. The same bench with a 300 us window at tt (characterisation, run
+folder ``build/characterise/runs/mode_settled/tt``, commit f82f7bc) settles
+at 2.301 V after 4 to 1, 5.629 V after 1 to 4 (still 115 uV per cycle from
 settled) and 4.523 V after 4 to 3, against 2.301, 5.630 and 4.521 V from the
 ``n1``, ``n4`` and ``n3`` benches, with no failed check and at most 1.839 V on
 any MOS.
+
+Detector under mismatch
+-----------------------
+
+The ``held`` bench holds the pump with ``dis`` high and the clock stopped at
+N=4 and takes three DC operating points: discharged by its own ladder with no
+load and with 1 uA, and with every tap forced to VDD through 1 Ohm. It counts
+in ``stuck`` the cases in which ``done`` stays below 90 % of VDD, so that the
+hold would never clear after ``dis`` falls, and prints ``stuck`` only when
+every operating point converged without the transient fallback, the supply
+currents balance, and the hold latch, ``run``, ``byp[3:1]`` and the count
+latch sit at their held rails. The row ``detector_mc`` holds ``stuck`` at 0 in
+40 fixed-seed mismatch samples at ff and -40 C, where the detector reports a
+discharged pump with the least margin over VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - 40 mismatch samples
+     - ff, -40 C
+     - tt, 27 C
+     - ff, 125 C
+     - ss, -40 C
+     - ss, 125 C
+   * - samples with ``stuck`` above 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - highest tap under VDD, no load / 1 uA (mV)
+     - 21 / 33
+     - 12 / 26
+     - 24 / 32
+     - 6 / 32
+     - 13 / 24
+   * - supply current with ``dis`` high, no load (uA)
+     - 2.74 to 2.85
+     - 2.42 to 2.54
+     - 4.98 to 5.28
+     - 1.81 to 1.87
+     - 3.13 to 3.32
+
+The ff -40 C column comes from ``signoff run signoff/pump_sky130.toml``
+(``make signoff``) of commit f82f7bc, the others from ``signoff sim
+signoff/pump_sky130.toml held --samples 40`` on the same commit, at the
+corners ``tt``, ``ff_hot`` and ``ss_cold`` with ``--at temp=27``,
+``--at temp=125``, none and ``--at temp=125``. In one sample at ss and
+-40 C the 1 uA operating point settled with every tap about 0.83 V under
+VDD, a second DC state of the held pump that the bench does not rule out;
+``done`` was high there too.
 
 Clock phases under mismatch
 ---------------------------
@@ -378,7 +442,7 @@ the start, and the run stops 20 ns after the second rise. The row
 
    * - run
      - gap at the plates
-   * - 40 mismatch samples at tt, CI run of commit b67aa5c
+   * - 40 mismatch samples at tt, ``make signoff`` of commit f82f7bc
      - least 1.111 ns (sample 38), mean 1.440 ns, standard deviation
        0.129 ns; every least gap is plate a falling and b rising, at stage 4
    * - nominal, tt
@@ -410,7 +474,7 @@ window at tt for the settled output after each change, and a load sweep of
 pump characterisation holds every figure with the run that made it; it is
 written by ``taylift characterise-pump --table``. Its findings:
 
-The figures below are those of the runs of commits cf98446 and b67aa5c,
+The figures below are those of the runs of commit f82f7bc,
 from the stored states where the corner has one and from the model's values
 at the other corners.
 
@@ -424,8 +488,8 @@ at the other corners.
 - At 10 uA, ten times the specified load, the pump collapses in simulation:
   at N=4 the output falls below 0 V, and at N=1 the bypassed taps swing
   below VDD. The model predicts 2.47 V and 1.29 V there. An N=4 run at
-  10 uA on the netlist before the mode-change fixes settled at the same
-  -1.46 V. The collapse was not analysed further and is a listed miss. From
+  10 uA on the netlist before the mode-change fixes settled at -1.46 V,
+  against -1.45 V now. The collapse was not analysed further and is a listed miss. From
   0.1 to 3 uA the outputs lie within 3 % of the model. The simulated
   efficiency, read from the counted supply charge, is 22 % above the model's
   at 0.1 uA and 13 % above at 0.3 uA, where the logic's switching

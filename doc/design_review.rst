@@ -19,7 +19,7 @@ cell ``pump_stage`` (its DRC, its LVS with each MIM written as units with
 ``m``, and its extraction, all in ``signoff run`` in CI), the timing of CI on
 two cores, the parts of the sizing tool named in the table, and the whole
 SKY130 pump as a schematic with its ``n4``, ``n3``, ``n2``, ``n1``,
-``startup``, ``idle``, ``mode`` and ``phases`` benches in ``signoff run``. Every other covering part
+``startup``, ``idle``, ``mode``, ``phases`` and ``held`` benches in ``signoff run``. Every other covering part
 is marked "not built yet" in the table.
 
 Findings
@@ -295,12 +295,12 @@ covers it and what that part has shown so far.
        stopped until a detector reports ``vout`` and every tap discharged.
        The detector compares each tap's sensing PMOS with a replica at
        ``vdd``.
-     - Fixed. The ``mode`` bench's 1 us and 200 pF runs check that vout
-       and every tap are within 0.4 V of VDD when the hold releases. With the
-       detector's first load ratio the 200 pF run released at 0.42 V over
-       VDD at ``ss_cold`` (M4 below); on commit 30a0b71 the releases were
-       0.33, 0.37 and 0.22 V over VDD at tt, ``ss_cold`` and ``ff_hot``. The
-       28 mV left at ``ss_cold`` was not run under mismatch.
+     - Fixed for pulses that outlast the discharge, the only ones the hold
+       protects: a pulse that ends before the detector is enabled clears
+       the hold at once. The ``mode`` bench's 1 us and 200 pF runs check
+       that vout and every tap are within 0.4 V of VDD when the hold
+       releases; on commit f82f7bc the releases were 0.13 to 0.19 V over
+       VDD at the three sign-off corners.
    * - T3
      - A rise-time term that cannot see switch size lets the search choose
        weak switches that miss ``rise_time`` at ``ss_cold``.
@@ -445,4 +445,10 @@ or of its first and fifth runs alone, on the netlist of the time.
        from 2.5 to 2.0, which lowers the release point by about 30 % at
        every corner.
      - Fixed, with a thin margin: 0.37 V over VDD at ``ss_cold`` on commit
-       30a0b71 (0.33 V at tt, 0.22 V at ``ff_hot``), not run under mismatch.
+       30a0b71 (0.33 V at tt, 0.22 V at ``ff_hot``). M5 set the release
+       point again.
+   * - M5
+     - At ff and -40 C, 11 of 40 mismatch samples left ``done`` low with every
+       tap at VDD, so the hold never cleared.
+     - Sensing, replica and reference PMOS at 2.52/0.5 um, load ratio 3.
+     - Fixed; row ``detector_mc``.

@@ -13,8 +13,8 @@ are kept cheap, what each cut moves, and the projection for the whole of CI.
 Stored settled states
 ---------------------
 
-Every deck of the SKY130 pump except ``idle`` starts from the settled state of
-its own corner. A state file ``design/sky130/states/CORNER.json`` holds, per
+Every deck of the SKY130 pump except ``idle`` and ``held`` starts from the
+settled state of its own corner. A state file ``design/sky130/states/CORNER.json`` holds, per
 stage count, the settled voltage of every node that a deck sets with ``.ic``:
 the count latch (``lat_1``, ``lat_0``), the hold latch (``hold``,
 ``hold_b``), ``byp[3:1]`` and every node of the active stages (``out_k``,
@@ -144,7 +144,9 @@ page Charge pump characterisation, section Tolerance study, from the runs of
 
 The ``mode`` bench therefore moves from 1e-3 to 1e-4. The ``phases`` bench
 keeps its 5e-5, at which its gap at tt stayed within 4 ps of 1e-5, and
-``idle`` keeps ngspice's default of 1e-3, now written into the deck. Note
+``idle`` keeps ngspice's default of 1e-3, now written into the deck. The
+``held`` bench, three operating points like ``idle``, also runs at 1e-3 and is
+not part of the study. Note
 that the 1e-3 runs with the 100 ns step put up to 3.6 V on a MOS that never
 sees more than 1.9 V at 1e-4, so a loose tolerance there is no saving but a
 false overstress.

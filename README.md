@@ -2,7 +2,7 @@
 
 Taylift sizes reconfigurable cross-coupled (Pelliconi) charge pumps and proves the sizes on blocks that pass sign-off on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The blocks are a four-stage pump for harvester-fed sensor nodes (VDD 1.2 V, 1 MHz, 1 uA into 100 pF, stage count 1 to 4 by bypass switches) and the read path of an 8-bit poly-fuse trim array. Everything is built from source by `make` and judged by `signoff run`.
 
-This release contains the sizing tool: the analytic pump model, the device data of both kits, the search that chooses the pump's sizes, the netlist generators of both kits, and the comparison of every prediction with ngspice on chains of 1 to 4 transistor-level stages at the three sign-off corners. It also contains the doubler stage `pump_stage` on SKY130, drawn from the searched sizes, with its sign-off checks and a testbench on its extracted netlist, and the whole SKY130 pump as a schematic (clock generator, count latch and decoder, clock gates and drivers, stages, bypass switches, discharge ladder and detector) with its output, start-up, idle, mode-change and clock-phase benches in `signoff run`, the overstress check on every bench's waveforms, and its characterisation at the corners and loads that sign-off leaves out. The pump's layout, the SG13G2 pump and the fuse read path are not built yet. Every row, cell and fault that is still open is listed in `signoff/pending`.
+This release contains the sizing tool: the analytic pump model, the device data of both kits, the search that chooses the pump's sizes, the netlist generators of both kits, and the comparison of every prediction with ngspice on chains of 1 to 4 transistor-level stages at the three sign-off corners. It also contains the doubler stage `pump_stage` on SKY130, drawn from the searched sizes, with its sign-off checks and a testbench on its extracted netlist, and the whole SKY130 pump as a schematic (clock generator, count latch and decoder, clock gates and drivers, stages, bypass switches, discharge ladder and detector) with its output, start-up, idle, mode-change, held-state and clock-phase benches in `signoff run`, the overstress check on every bench's waveforms, and its characterisation at the corners and loads that sign-off leaves out. The pump's layout, the SG13G2 pump and the fuse read path are not built yet. Every row, cell and fault that is still open is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -91,7 +91,7 @@ signoff run signoff/fuse_sky130.toml
 signoff run signoff/fuse_sg13g2.toml
 ```
 
-The SKY130 configuration names the whole pump `charge_pump` with its schematic, `design/sky130/charge_pump.spice`, and runs its decks `benches/sky130/n4.sp`, `n1.sp`, `startup.sp`, `idle.sp` and `mode.sp` at every corner, and `phases.sp` with 40 mismatch samples at tt. The decks `n3.sp` and `n2.sp`, which no row names, run in characterisation only (`make characterise-pump`, configuration `characterise/pump_sky130.toml`), because CI must end within 60 minutes on two cores. After each run, `taylift stress` reads the raw files that the deck wrote and prints `vmax_v`, the largest voltage between two terminals of any MOS of the pump, which the row `mode_overstress` judges on the mode bench. Until the pump is drawn, each row is judged on the schematic as ROW/schematic and the row itself stays on the pending list. Every pump deck starts from the stored settled state of its corner (`design/sky130/states/CORNER.json`), the count latch, the hold latch and `byp[3:1]` included, or from the model's values where no state is stored. A deck is not told its corner, so it finds the state whose temperature and supply match its own and sets its `.ic` parameters to it with `alterparam` before the first analysis. The settling rule stays in every deck, so a stale state costs only cycles. `make states` runs `n4` and `n1` at each sign-off corner with `signoff sim`, stores their settled nodes with `taylift states` and rewrites the decks. `make benches` writes the decks from the sizes, the stored states and the netlist with `taylift benches`, and `make compare-pump` prints the model's prediction for the whole pump beside the figures of the last `signoff run` (N=4 and N=1; `taylift compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec build/characterise/runs --stages 4,3,2,1` adds N=3 and N=2 from the characterisation runs). The figures of the schematic are in the user guide, page Charge pump, section Simulated performance. What each bench costs, the tolerance and time step of each bench and why, and the projection of CI's time with every block present are on the page Sign-off (`doc/sign-off.rst`); `taylift costs build/signoff/pump_sky130` prints the cost table of the last run.
+The SKY130 configuration names the whole pump `charge_pump` with its schematic, `design/sky130/charge_pump.spice`, and runs its decks `benches/sky130/n4.sp`, `n1.sp`, `startup.sp`, `idle.sp` and `mode.sp` at every corner, `phases.sp` with 40 mismatch samples at tt, and `held.sp` (the pump held by `dis`, where the detector must report it discharged) with 40 mismatch samples at ff and -40 C. The decks `n3.sp` and `n2.sp`, which no row names, run in characterisation only (`make characterise-pump`, configuration `characterise/pump_sky130.toml`), because CI must end within 60 minutes on two cores. After each run, `taylift stress` reads the raw files that the deck wrote and prints `vmax_v`, the largest voltage between two terminals of any MOS of the pump, which the row `mode_overstress` judges on the mode bench. Until the pump is drawn, each row is judged on the schematic as ROW/schematic and the row itself stays on the pending list. Every pump deck starts from the stored settled state of its corner (`design/sky130/states/CORNER.json`), the count latch, the hold latch and `byp[3:1]` included, or from the model's values where no state is stored. A deck is not told its corner, so it finds the state whose temperature and supply match its own and sets its `.ic` parameters to it with `alterparam` before the first analysis. The settling rule stays in every deck, so a stale state costs only cycles. `make states` runs `n4` and `n1` at each sign-off corner with `signoff sim`, stores their settled nodes with `taylift states` and rewrites the decks. `make benches` writes the decks from the sizes, the stored states and the netlist with `taylift benches`, and `make compare-pump` prints the model's prediction for the whole pump beside the figures of the last `signoff run` (N=4 and N=1; `taylift compare-pump design/sky130/charge_pump.json --runs build/signoff/pump_sky130/spec build/characterise/runs --stages 4,3,2,1` adds N=3 and N=2 from the characterisation runs). The figures of the schematic are in the user guide, page Charge pump, section Simulated performance. What each bench costs, the tolerance and time step of each bench and why, and the projection of CI's time with every block present are on the page Sign-off (`doc/sign-off.rst`); `taylift costs build/signoff/pump_sky130` prints the cost table of the last run.
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of every configuration in this release. The limits files `signoff/NAME.limits.toml` are copies of the locked specification and are never edited. Each configuration includes its limits file and adds the cells, the project's own rows and the fault entries.
 
