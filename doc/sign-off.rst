@@ -364,9 +364,21 @@ with 25.5.
    * - ``model``
      - 0.15
      - 0.2
+   * - ``held`` (40 samples)
+     - 3.95
+     - 4.4
    * - ``pump_sky130`` on the schematic
-     - 32.37
-     - 35.6
+     - 36.32
+     - 40.0
+
+The ``held`` bench came after that run. In the CI run of commit 4628e01 on a
+clean clone with an empty HOME (14 min 41 s on two cores, 12 min 6 s of it
+``signoff run`` on ``pump_sky130``) it took 3.95 of the 23.79 CPU-minutes of
+benches, about 5.9 s a sample, most of it loading the models. The machine was
+quicker in that run than in the run above (``mode`` 7.38 against 10.98), so
+its budget is the 10 % over its own measured cost, and the configuration's
+measured cost and budget in the table are the sums of the two runs. Note that the 40.0 CPU-minutes of the schematic alone
+already fill the plan's budget for the extracted pump with its faults.
 
 Figures against the runs before
 -------------------------------
@@ -447,8 +459,9 @@ settles about 0.27 V below the stored state.
        35 s of ``make`` with the model comparison on two)
      - 5.5
    * - ``pump_sky130``, extracted
-     - 4.8 + 27.6 x 1.15, and about 1 for the pump's DRC, LVS and extraction
-     - 37.5
+     - 4.8 + 27.6 x 1.15, about 1 for the pump's DRC, LVS and extraction, and
+       4.0 for the ``held`` bench
+     - 41.5
    * - ``pump_sky130`` faults
      - ``stage2_open`` on ``vout_n4`` and ``vout_n1``: 2 x 3 runs of 300
        cycles at 1.7 s a cycle (51.0); ``stage3_cap_quarter`` on ``vout_n4``:
@@ -456,20 +469,21 @@ settles about 0.27 V below the stored state.
        (1.0)
      - 64.8
    * - ``pump_sg13g2``, extracted, with ``mim_spacing``
-     - 58 runs at 0.3 s of loading, 27.6 x 2.3 x 1.15 of simulation, and about
-       3 for KLayout's DRC, LVS, extraction and the fault
-     - 76.3
+     - 58 runs at 0.3 s of loading, 27.6 x 2.3 x 1.15 of simulation, about
+       3 for KLayout's DRC, LVS, extraction and the fault, and 1.5 for a
+       ``held`` bench of 40 operating points at 2.3 times SKY130's 0.9 s
+     - 77.8
    * - ``fuse_sky130``, ``fuse_sg13g2``
      - the plan's budget, not measured
      - 8.0
    * - total
      -
-     - 192.1
+     - 197.6
 
-The projection does not close: it is 92 CPU-minutes over the plan's 100 and
-72 over the 120 that 60 minutes on two cores allow. From the run of commit
+The projection does not close: it is 98 CPU-minutes over the plan's 100 and
+78 over the 120 that 60 minutes on two cores allow. From the run of commit
 b67aa5c alone, on the machine's faster hours, the same sum comes to about 150.
-Its largest parts are the SG13G2 pump (76.3, of which ``startup`` and ``mode``
+Its largest parts are the SG13G2 pump (77.8, of which ``startup`` and ``mode``
 are about 59) and the two ``stage2_open`` entries (51.0, each faulted run held
 to 300 cycles). The next cuts, in order of their saving:
 
@@ -486,5 +500,5 @@ to 300 cycles). The next cuts, in order of their saving:
    fails the 10 mV limit on ``vmax_v``.
 
 All three together, with the SG13G2 ``startup`` and ``mode`` at half their
-projected cost, would still leave about 135 CPU-minutes, so the plan's budget
+projected cost, would still leave about 140 CPU-minutes, so the plan's budget
 does not close with the cuts in view.
