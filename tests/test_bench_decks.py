@@ -421,12 +421,14 @@ def test_rendered_decks(cases: Path, sizes, devices) -> None:
         "rforce1 xdut.out_1 force {force_ohms}", "rforce2 xdut.out_2 force {force_ohms}",
         "rforce3 xdut.out_3 force {force_ohms}", "rforce4 vout force {force_ohms}"]
     assert ".param load_amps=0 force_ohms=1e+15" in held
-    loaded = held.index("* The pump discharged by its own ladder, 1 uA from vout")
-    assert held[loaded + 1:loaded + 6] == ["alterparam load_amps=1e-06", "alterparam force_ohms=1e+15", "reset",
-                                           "optran 1 1 1 0 1u 0", "op"]
-    forced = held.index("* Every tap forced to VDD by the bench, no load")
-    assert held[forced + 1:forced + 6] == ["alterparam load_amps=0", "alterparam force_ohms=1", "reset",
-                                           "optran 1 1 1 0 1u 0", "op"]
+    commands = [line for line in held if not line.startswith(("* Operating point", "* values that are no DC state",
+                                                               "* trial of the detector"))]
+    loaded = commands.index("* The pump discharged by its own ladder, 1 uA from vout")
+    assert commands[loaded + 1:loaded + 6] == ["alterparam load_amps=1e-06", "alterparam force_ohms=1e+15", "reset",
+                                               "optran 1 1 1 0 1u 0", "op"]
+    forced = commands.index("* Every tap forced to VDD by the bench, no load")
+    assert commands[forced + 1:forced + 6] == ["alterparam load_amps=0", "alterparam force_ohms=1", "reset",
+                                               "optran 1 1 1 0 1u 0", "op"]
     assert held.count("op") == 3 and [line for line in held if line.startswith("  write ")] == [
         "  write stress_unloaded.raw", "  write stress_loaded.raw", "  write stress_forced.raw"]
     assert ".nodeset v(xdut.hold)={vdd}" in held and ".nodeset v(xdut.hold_b)=0" in held

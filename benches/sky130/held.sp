@@ -263,6 +263,9 @@ let stuck = 0
 let held_errors = 0
 
 * The pump discharged by its own ladder, no load
+* Operating point by Newton, gmin and source stepping, never by the transient fallback, which leaves floating nodes at
+* values that are no DC state. Without gmin stepping, 6 of 40 mismatch samples at ss_cold found no operating point in a
+* trial of the detector's sizes.
 optran 1 1 1 0 1u 0
 op
 if length(v(vdd)) eq 1
@@ -361,6 +364,9 @@ end
 alterparam load_amps=1e-06
 alterparam force_ohms=1e+15
 reset
+* Operating point by Newton, gmin and source stepping, never by the transient fallback, which leaves floating nodes at
+* values that are no DC state. Without gmin stepping, 6 of 40 mismatch samples at ss_cold found no operating point in a
+* trial of the detector's sizes.
 optran 1 1 1 0 1u 0
 op
 if length(v(vdd)) eq 1
@@ -459,6 +465,9 @@ end
 alterparam load_amps=0
 alterparam force_ohms=1
 reset
+* Operating point by Newton, gmin and source stepping, never by the transient fallback, which leaves floating nodes at
+* values that are no DC state. Without gmin stepping, 6 of 40 mismatch samples at ss_cold found no operating point in a
+* trial of the detector's sizes.
 optran 1 1 1 0 1u 0
 op
 if length(v(vdd)) eq 1

@@ -50,6 +50,9 @@ reset
 
 * {{ case.about }}
 {% endif %}
+* Operating point by Newton, gmin and source stepping, never by the transient fallback, which leaves floating nodes at
+* values that are no DC state. Without gmin stepping, 6 of 40 mismatch samples at ss_cold found no operating point in a
+* trial of the detector's sizes.
 optran 1 1 1 0 1u 0
 op
 if length(v(vdd)) eq 1
